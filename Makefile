@@ -1,0 +1,51 @@
+# AVELO build and checks
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists schematics test run check signoff table clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlists $*.sch
+	@grep -q -i '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+build/netlists/avelo_gm.spice: cells/avelo_gm_slice.sch cells/avelo_gm_slice.sym
+
+# SCHEMATICS, written by their generators
+schematics:
+	$(PYTHON) tools/schematics/gm.py cells
+	$(PYTHON) tools/schematics/cmfb.py cells/avelo_cmfb.sch
+	$(PYTHON) tools/schematics/cbias.py cells/avelo_cbias.sch
+	$(PYTHON) tools/schematics/bias.py cells
+	$(PYTHON) tools/schematics/ls.py cells
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB: the func run at the typical corner
+run: netlists
+	signoff sim signoff/avelo.toml func --corner tt
+
+# SIGN-OFF
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: netlists test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# RESULTS TABLE
+table:
+	$(PYTHON) tools/results_table.py build/signoff/avelo/spec/table.md README.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|func [DIR]."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from avelo import spectrum
+
+# THD BENCH
+THD_FUNDAMENTAL_HZ = 200e3
+THD_PERIODS = 2
+THD_HARMONICS = 9
+
+# FUNC BENCH
+RANGES = {
+    # range level: (name, f0, settling after a change)
+    0: ("light", 100e3, 50e-6),
+    1: ("fast", 1e6, 5e-6),
+}
+STARTUP_S = 10e-6          # settling after the supply ramp, before the first settling count
+SIGNAL_PERIODS = 2         # whole periods of f0/5 in each window
+GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails the run
+
+
+def thd_figures(columns):
+    """THD, HD2, HD3 over the last whole periods, and the least stack margin."""
+    time = columns["time"]
+    vout = columns["vout"]
+    start = time[-1] - THD_PERIODS / THD_FUNDAMENTAL_HZ
+    amplitudes = spectrum.harmonics(time, vout, THD_FUNDAMENTAL_HZ, start, THD_PERIODS, THD_HARMONICS)
+    figures = spectrum.distortion(amplitudes)
+    figures["vout_pk"] = amplitudes[0]
+
+    inside = time >= start
+    margins = {name: float(np.min(values[inside])) for name, values in columns.items() if name.startswith("margin_")}
+    if not margins:
+        raise spectrum.WaveformError("the thd waveform has no margin_ column")
+    name, value = spectrum.least(margins)
+    figures["margin_v"] = value
+    figures["margin_at"] = name[len("margin_"):]
+    return figures
+
+
+def level_segments(time, level, threshold):
+    """Spans of constant logic level: list of (start, stop, level)."""
+    high = level > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int))) + 1
+    starts = np.concatenate(([0], edges))
+    stops = np.concatenate((edges, [len(time) - 1]))
+    return [(time[first], time[last], int(high[first])) for first, last in zip(starts, stops)]
+
+
+def func_windows(columns):
+    """One window a range segment: after its settling time, whole periods of its f0/5."""
+    time = columns["time"]
+    supply = columns["avdd"]
+    final = supply[-1]
+    if not final > 0:
+        raise spectrum.WaveformError("avdd never rises")
+    powered = time[np.argmax(supply >= 0.99 * final)]
+
+    windows = []
+    dvdd_level = columns["dvdd"][-1]
+    for number, (start, stop, level) in enumerate(level_segments(time, columns["range"], dvdd_level / 2)):
+        name, f0, settle = RANGES[level]
+        begin = max(start, powered + STARTUP_S) + settle
+        end = begin + SIGNAL_PERIODS * 5 / f0
+        if end > stop:
+            raise spectrum.WaveformError(
+                f"{name} segment {start * 1e6:.1f} to {stop * 1e6:.1f} us is too short for its window")
+        windows.append((f"{name}{number}", begin, end, f0 / 5, 10 * f0))
+    if {level for _, _, level in level_segments(time, columns["range"], dvdd_level / 2)} != {0, 1}:
+        raise spectrum.WaveformError("the run does not visit both ranges")
+    return windows
+
+
+def func_figures(columns):
+    """Ripple over signal and passband gain in each window."""
+    time = columns["time"]
+    results = []
+    for name, begin, end, signal_hz, ripple_hz in func_windows(columns):
+        signal = spectrum.tone_amplitude(time, columns["vout"], signal_hz, begin, end)
+        ripple = spectrum.tone_amplitude(time, columns["vout"], ripple_hz, begin, end)
+        drive = spectrum.tone_amplitude(time, columns["vin"], signal_hz, begin, end)
+        if not drive > 0 or not signal > 0:
+            raise spectrum.WaveformError(f"window {name}: no signal at {signal_hz:g} Hz")
+        results.append({
+            "window": name,
+            "begin_us": begin * 1e6,
+            "ripple_pct": 100 * ripple / signal,
+            "gain_db": 20 * math.log10(signal / drive),
+        })
+    return results
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("thd", "func"):
+        print("usage: python3 -m avelo.post thd|func [DIR]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, f"{argv[1]}.dat")
+    try:
+        columns = spectrum.read_waveform(path)
+        if argv[1] == "thd":
+            figures = thd_figures(columns)
+            for key in ("thd_db", "hd2_db", "hd3_db"):
+                print(f"{key} = {figures[key]:.3f}")
+            print(f"vout_pk = {figures['vout_pk']:.5f}")
+            print(f"margin_v = {figures['margin_v']:.4f}")
+            print(f"least margin on {figures['margin_at']}")
+            return 0
+
+        failed = False
+        for result in func_figures(columns):
+            print(f"window {result['window']} opens at {result['begin_us']:.1f} us")
+            print(f"ripple_pct = {result['ripple_pct']:.4f}")
+            print(f"gain_db = {result['gain_db']:.4f}")
+            if abs(result["gain_db"]) > GAIN_DB_TOLERANCE:
+                print(f"window {result['window']}: passband gain {result['gain_db']:.2f} dB is off by more "
+                      f"than {GAIN_DB_TOLERANCE} dB", file=sys.stderr)
+                failed = True
+        return 1 if failed else 0
+    except (spectrum.WaveformError, KeyError) as error:
+        print(f"avelo.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

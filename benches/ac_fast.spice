@@ -1,0 +1,26 @@
+* ac_fast: small-signal response, fast range
+.include ../spice/avelo_filter.spice
+.include rig.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrange range_drive 0 {dvdd}
+rrange range_drive range 1k
+vref ref 0 1.0
+vsp sp ref dc 0 ac 0.5
+vsn sn ref dc 0 ac 0.5 180
+xports ref sp sn inp inn vcm outp outn avelo_ports
+xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
+
+.control
+set num_threads=1
+* operating point from a 20 us supply ramp, as at power-up: gmin stepping creeps at -40 C
+optran 0 0 0 50n 30u 20u
+ac dec 40 1k 100Meg
+let hdb = db(v(outp,outn)/v(sp,sn))
+meas ac gain_db find hdb at=1e3
+let hrel = hdb - gain_db
+meas ac peak_db max hrel
+meas ac f3db_hz when hrel=-3 fall=1
+.endc
+.end

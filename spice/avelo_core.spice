@@ -1,0 +1,38 @@
+* avelo_core: the biquad with its capacitors, references and range shifter
+* Integrator M: x = in, y = out, z = M. Integrator O: x = M, y = z = out.
+* Vout/Vin = 1 / (1 + s Cm/gm + s^2 Cm Co/gm^2), so Butterworth needs Cm = 2 Co per side.
+.include avelo_integ.spice
+
+.subckt avelo_core avdd avss dvdd inp inn outp outn vcm range bias_ok cmo_m cmi_m cmo_o cmi_o
+
+* BIQUAD
+xint_m avdd avss inp inn outp outn mp mn en en_b ib_ma ib_mb ib_mc vcm vbpc vbnc cmo_m cmi_m avelo_integ
+xint_o avdd avss mp mn outp outn outp outn en en_b ib_oa ib_ob ib_oc vcm vbpc vbnc cmo_o cmi_o avelo_integ
+
+* CM PER SIDE
+* 54 um square of MIM gives 4.39 pF; with M's own gate, drain and wire load it makes 2 Co
+* (Co = 2 pF ADC sampling capacitor + 0.35 pF on the output pair).
+xcm_p mp avss cap_cmim w=54u l=54u m=1
+xcm_n mn avss cap_cmim w=54u l=54u m=1
+
+* REFERENCES
+xbias avdd avss dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias
+xcbias avdd avss ib_cb vbpc vbnc avelo_cbias
+xls avdd avss dvdd range en en_b avelo_ls
+
+* ESTIMATED WIRE LOADS
+* Schematic estimates until the integrator cell is drawn and extracted; all wire loads live here.
+cw_inp inp avss 30f
+cw_inn inn avss 30f
+cw_mp mp avss 60f
+cw_mn mn avss 60f
+cw_outp outp avss 80f
+cw_outn outn avss 80f
+cw_vcm vcm avss 40f
+cw_vbpc vbpc avss 50f
+cw_vbnc vbnc avss 50f
+cw_en en avss 60f
+cw_en_b en_b avss 60f
+cw_cmi_m cmi_m avss 30f
+cw_cmi_o cmi_o avss 30f
+.ends avelo_core
