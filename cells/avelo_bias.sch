@@ -16,31 +16,31 @@ C {opin.sym} -500 140 0 0 {name=p8 lab=iout4}
 C {opin.sym} -500 160 0 0 {name=p9 lab=iout5}
 C {opin.sym} -500 180 0 0 {name=p10 lab=iout6}
 C {opin.sym} -500 200 0 0 {name=p11 lab=iout7}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=6u w=2.222u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=3.6u w=1.333u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-T {gm device: slice input type, l=6u, bulk=source; 0.97 uA on w=2.22u = the slice density (R sets gm = 1.96 uS per 0.45 uA-um)} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2 l=6u w=2.222u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+T {gm device: slice input type and l, bulk=source; I_REF on w=1.333u = the slice density of 0.45 uA on 0.6u (R sets the slice gm)} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2 l=3.6u w=1.333u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=rs}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=rs}
 T {K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=r1}
 T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l11 lab=r1}
 C {lab_pin.sym} 1200 30 0 1 {name=l12 lab=r2}
 T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l13 lab=r2}
 C {lab_pin.sym} 1600 30 0 1 {name=l14 lab=r3}
 T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l15 lab=r3}
 C {lab_pin.sym} 2000 30 0 1 {name=l16 lab=rs}
 T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 2060 40 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=vcn}
 C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=n1}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=avss}
 T {cascode: rejects the Vds of the MP1 diode} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 260 0 0 {name=MP4 l=6u w=1.111u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 260 0 0 {name=MP4 l=3.6u w=0.667u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l33 lab=avdd}
 C {lab_pin.sym} 1580 260 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 1620 290 0 1 {name=l35 lab=vcn}
@@ -182,41 +182,41 @@ C {lab_pin.sym} 1580 1040 0 0 {name=l106 lab=su}
 C {lab_pin.sym} 1620 1070 0 1 {name=l107 lab=avss}
 C {lab_pin.sym} 1620 1040 0 1 {name=l108 lab=avss}
 T {THE start-up device: pulls vbp down while su is high; off (Vgs~0) once running} 1660 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1040 0 0 {name=MP3 l=6u w=2.222u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1040 0 0 {name=MP3 l=3.6u w=1.333u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1010 0 1 {name=l109 lab=rd}
 C {lab_pin.sym} 1980 1040 0 0 {name=l110 lab=vbp}
 C {lab_pin.sym} 2020 1070 0 1 {name=l111 lab=d}
 C {lab_pin.sym} 2020 1040 0 1 {name=l112 lab=rd}
 T {replica of MP2 at half scale (2 x MP1 on 2R): gives I/2 at the final point} 2060 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD1 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD1 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l113 lab=avdd}
 C {lab_pin.sym} 0 1330 0 1 {name=l114 lab=rd1}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RD2 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RD2 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1270 0 1 {name=l115 lab=rd1}
 C {lab_pin.sym} 400 1330 0 1 {name=l116 lab=rd2}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1300 0 0 {name=RD3 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1300 0 0 {name=RD3 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1270 0 1 {name=l117 lab=rd2}
 C {lab_pin.sym} 800 1330 0 1 {name=l118 lab=rd3}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=RD4 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=RD4 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1270 0 1 {name=l119 lab=rd3}
 C {lab_pin.sym} 1200 1330 0 1 {name=l120 lab=rd4}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 1260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RD5 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RD5 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1270 0 1 {name=l121 lab=rd4}
 C {lab_pin.sym} 1600 1330 0 1 {name=l122 lab=rd5}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 1660 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1300 0 0 {name=RD6 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1300 0 0 {name=RD6 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1270 0 1 {name=l123 lab=rd5}
 C {lab_pin.sym} 2000 1330 0 1 {name=l124 lab=rd6}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 2060 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD7 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD7 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l125 lab=rd6}
 C {lab_pin.sym} 0 1590 0 1 {name=l126 lab=rd7}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 60 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=RD8 w=0.5u l=116.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=RD8 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1530 0 1 {name=l127 lab=rd7}
 C {lab_pin.sym} 400 1590 0 1 {name=l128 lab=rd}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 460 1600 0 0 0.2 0.2 {}

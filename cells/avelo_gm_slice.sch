@@ -50,18 +50,18 @@ C {lab_pin.sym} -20 800 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 20 770 0 1 {name=l19 lab=avdd}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=avdd}
 T {off: pulls source gates to avdd} 90 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=3.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l21 lab=fp}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=p}
 C {lab_pin.sym} 920 -30 0 1 {name=l23 lab=cs}
 C {lab_pin.sym} 920 0 0 1 {name=l24 lab=cs}
-T {input p: fixed unit 1u/6u at 0.45uA, gm 2.0uS; bulk at common source} 990 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MIN l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input p: W/L 1/6 at 0.45uA, gm 2.0uS; small area keeps the p-n bridging Cgs/2 (ripple feedthrough) low; bulk at common source} 990 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MIN l=3.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l25 lab=fn}
 C {lab_pin.sym} 880 200 0 0 {name=l26 lab=n}
 C {lab_pin.sym} 920 170 0 1 {name=l27 lab=cs}
 C {lab_pin.sym} 920 200 0 1 {name=l28 lab=cs}
-T {input n: fixed unit 1u/6u at 0.45uA, gm 2.0uS; bulk at common source} 990 170 0 0 0.2 0.2 {}
+T {input n: W/L 1/6 at 0.45uA, gm 2.0uS; small area keeps the p-n bridging Cgs/2 low; bulk at common source} 990 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MSP l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l29 lab=ap}
 C {lab_pin.sym} 1780 0 0 0 {name=l30 lab=gs}

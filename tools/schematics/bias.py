@@ -2,9 +2,10 @@
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from labsch import write
 import json, os
-P = dict(RL='116.5u', NRS=4, MNDW='1.3u', MNBW='0.5u', MNBL='14u', MPUL='100u', W1='2.222u')
+P = dict(RL='122.5u', NRS=4, MNDW='1.3u', MNBW='0.5u', MNBL='14u', MPUL='100u', W1='1.333u', L1='3.6u', W4='0.667u')
 P.update(json.loads(os.environ.get('BIASP', '{}')))
 W1 = P['W1']
+L1 = P['L1']
 ports = [('iopin', 'avdd'), ('iopin', 'avss'), ('iopin', 'dvdd'), ('opin', 'bias_ok')] + \
         [('opin', 'iout%d' % k) for k in range(1, 8)]
 D = []
@@ -12,8 +13,8 @@ def pm(n, w, l, s, g, d, b, why, m=1): D.append((n, 'pmos', dict(w=w, l=l, m=m),
 def nm(n, w, l, d, g, s, why, m=1): D.append((n, 'nmos', dict(w=w, l=l, m=m), dict(d=d, g=g, s=s, b='avss'), why))
 def rp(n, a, b_, why): D.append((n, 'rppd', dict(w='0.5u', l=P['RL'], body='avss'), dict(p=a, m=b_), why))
 # --- constant-gm core (PMOS beta multiplier, K=4, gm(MP1) = 1/R)
-pm('MP1', W1, '6u', 'avdd', 'vbp', 'vbp', 'avdd', 'gm device: slice input type, l=6u, bulk=source; 0.97 uA on w=2.22u = the slice density (R sets gm = 1.96 uS per 0.45 uA-um)')
-pm('MP2', W1, '6u', 'rs', 'vbp', 'vbn', 'rs', 'K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source', m=4)
+pm('MP1', W1, L1, 'avdd', 'vbp', 'vbp', 'avdd', 'gm device: slice input type and l, bulk=source; I_REF on w=1.333u = the slice density of 0.45 uA on 0.6u (R sets the slice gm)')
+pm('MP2', W1, L1, 'rs', 'vbp', 'vbn', 'rs', 'K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source', m=4)
 nodes = ['avdd'] + ['r%d' % k for k in range(1, P['NRS'])] + ['rs']
 for k in range(P['NRS']):
     rp('R%d' % (k + 1), nodes[k], nodes[k + 1], 'core R = %d x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R' % P['NRS'])
@@ -22,7 +23,7 @@ nm('MNC2', '2u', '1u', 'vbn', 'vcn', 'n2', 'cascode (low-voltage cascode diode):
 nm('MN1', '2u', '8u', 'n1', 'vbn', 'avss', 'unit NMOS: forces I(MP1) = I(MP2)')
 nm('MNC1', '2u', '1u', 'vbp', 'vcn', 'n1', 'cascode: rejects the Vds of the MP1 diode')
 # --- cascode gate bias
-pm('MP4', '1.111u', '6u', 'avdd', 'vbp', 'vcn', 'avdd', 'half of MP1: 0.5 uA for the cascode bias')
+pm('MP4', P['W4'], L1, 'avdd', 'vbp', 'vcn', 'avdd', 'half of MP1: 0.5 uA for the cascode bias')
 nm('MNB', P['MNBW'], P['MNBL'], 'vcn', 'vcn', 'avss', 'weak diode: vcn = Vgs(cascode) + ~0.4 V, so the units sit at Vdsat + 0.15 V')
 # --- outputs: seven cascoded unit sinks
 for k in range(1, 8):
@@ -33,7 +34,7 @@ pm('MPU', '0.3u', P['MPUL'], 'avdd', 'avss', 'su', 'avdd', 'weak always-on pull-
 nm('MSENSE', '2u', '8u', 'su', 'vbn', 'avss', '3 units from vbn: can sink 3 I_REF, beats MPU (<0.5 uA) at every corner', m=3)
 nm('Mstart', '0.3u', '2u', 'vbp', 'su', 'avss', 'THE start-up device: pulls vbp down while su is high; off (Vgs~0) once running')
 # --- bias_ok detector: replica MP3 (K=2 on 2R) vs 0.62 x I from vbn; crosses at I = I_final / 2
-pm('MP3', W1, '6u', 'rd', 'vbp', 'd', 'rd', 'replica of MP2 at half scale (2 x MP1 on 2R): gives I/2 at the final point', m=2)
+pm('MP3', W1, L1, 'rd', 'vbp', 'd', 'rd', 'replica of MP2 at half scale (2 x MP1 on 2R): gives I/2 at the final point', m=2)
 nodes = ['avdd'] + ['rd%d' % k for k in range(1, 2 * P['NRS'])] + ['rd']
 for k in range(2 * P['NRS']):
     rp('RD%d' % (k + 1), nodes[k], nodes[k + 1], 'detector R = 2R: same rppd unit as the core; trim its l with the core')

@@ -51,8 +51,8 @@ s.mos(0,  400, 'MGTU', 'p', '1u', '0.5u', 1, 'gt', 'en', 'avdd', 'avdd', 'off: p
 s.mos(0,  600, 'MGS',  'p', '1u', '0.5u', 1, 'gs', 'en_b', 'vps', 'avdd', 'pass switch vps->source gates, no DC current')
 s.mos(0,  800, 'MGSU', 'p', '1u', '0.5u', 1, 'gs', 'en', 'avdd', 'avdd', 'off: pulls source gates to avdd')
 # column 1: input pair
-s.mos(900,   0, 'MIP', 'p', '1u', '6u', 1, 'fp', 'p', 'cs', 'cs', 'input p: fixed unit 1u/6u at 0.45uA, gm 2.0uS; bulk at common source')
-s.mos(900, 200, 'MIN', 'p', '1u', '6u', 1, 'fn', 'n', 'cs', 'cs', 'input n: fixed unit 1u/6u at 0.45uA, gm 2.0uS; bulk at common source')
+s.mos(900,   0, 'MIP', 'p', '0.6u', '3.6u', 1, 'fp', 'p', 'cs', 'cs', 'input p: W/L 1/6 at 0.45uA, gm 2.0uS; small area keeps the p-n bridging Cgs/2 (ripple feedthrough) low; bulk at common source')
+s.mos(900, 200, 'MIN', 'p', '0.6u', '3.6u', 1, 'fn', 'n', 'cs', 'cs', 'input n: W/L 1/6 at 0.45uA, gm 2.0uS; small area keeps the p-n bridging Cgs/2 low; bulk at common source')
 # column 2: PMOS cascode sources
 s.mos(1800,   0, 'MSP', 'p', '1u', '16u', 1, 'ap', 'gs', 'avdd', 'avdd', 'source p side 0.3uA: long for high Vdsat, low noise gm')
 s.mos(1800, 200, 'MKP', 'p', '1u', '2u', 1, 'zn', 'vbpc', 'ap', 'avdd', 'cascode 0.3uA, gate vbpc: holds MSP at Vdsat+0.1V')

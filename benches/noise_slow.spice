@@ -1,0 +1,24 @@
+* noise_slow: output noise from 1 kHz to 2 MHz, light-load range
+.include ../spice/avelo_filter.spice
+.include rig.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrange range_drive 0 0
+rrange range_drive range 1k
+vref ref 0 1.0
+vsp sp ref dc 0 ac 0.5
+vsn sn ref dc 0 ac 0.5 180
+xports ref sp sn inp inn vcm outp outn avelo_ports
+xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
+
+.control
+set num_threads=1
+* operating point from a 20 us supply ramp, as at power-up: gmin stepping creeps at -40 C
+optran 0 0 0 50n 30u 20u
+noise v(outp,outn) vsp dec 20 1k 2Meg 1
+setplot noise2
+let vn = onoise_total * 1e6
+echo "vn_uv = $&vn"
+.endc
+.end
