@@ -16,7 +16,8 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 .control
 set num_threads=1
 tran 50n 25u 0 100n
-meas tran vos avg v(outp,outn) from=20u to=25u
+let vout = v(outp) - v(outn)
+meas tran vos avg vout from=20u to=25u
 let vos_mv = vos * 1e3
 echo "vos_mv = $&vos_mv"
 .endc
