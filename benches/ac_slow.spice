@@ -14,8 +14,8 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* operating point from a 20 us supply ramp, as at power-up: gmin stepping creeps at -40 C
-optran 0 0 0 50n 30u 20u
+* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
+optran 1 1 1 20n 30u 20u
 ac dec 40 100 10Meg
 let hdb = db(v(outp,outn)/v(sp,sn))
 meas ac gain_db find hdb at=100

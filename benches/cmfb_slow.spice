@@ -21,8 +21,8 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point from a 20 us supply ramp, as at power-up: gmin stepping creeps at -40 C
-optran 0 0 0 50n 30u 20u
+* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
+optran 1 1 1 20n 30u 20u
 
 * M PAIR
 alter @vinj_m[acmag] = 1

@@ -25,8 +25,8 @@ xint avdd 0 xp xn vcm vcm zp zn en en_b ib_a ib_b ib_c vcm vbpc vbnc cm cm avelo
 
 .control
 set num_threads=1
-* operating point from a 20 us supply ramp, as at power-up: gmin stepping creeps at -40 C
-optran 0 0 0 50n 30u 20u
+* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
+optran 1 1 1 20n 30u 20u
 ac lin 1 1k 1k
 * current pushed into zp by the integrator flows out through vzp's + terminal
 let gm = 2 * real(i(vzp))

@@ -13,3 +13,12 @@ Fix: the simulation option rshunt=1e12 (1 pS from every node to ground) in the s
 configuration. The operating point then converges by dynamic gmin stepping in 15 s, to the state
 the transient reached (cmo_m 0.7453 V against 0.7453 V, outp 1.0040 V against 1.0040 V). 1 pS
 draws at most 3.6 pA, four orders below the smallest branch current (0.25 uA).
+
+Second symptom: in the first whole sign-off run, one of 120 ac_slow runs (fast corner, 2.7 V,
+-40 C, mismatch sample 6) stopped with 'Transient op failed, timestep too small' while the decks
+went straight to a ramped transient operating point (`optran 0 0 0 50n 30u 20u`). The same run
+passed with 20 ns or 100 ns steps, so the step was hitting a numerical event during the ramp.
+
+Second fix: the decks now try gmin and source stepping first and keep the ramped transient as the
+fallback, with 20 ns steps (`optran 1 1 1 20n 30u 20u`); that run then converged by gmin
+stepping in 23 s and gave f3db 113.8 kHz.
