@@ -8,15 +8,15 @@ test that holds it and its status now. Figures are from the schematic; "tt run" 
 | id | held by | status |
 |---|---|---|
 | DR-1 | integ_gm bench, own row integ_gm_sign; ac_fast gain_db | met: gm +19.1 to +20.3 uS over the tt points, +16.6 uS or more at slow; ac_fast gain -0.007 dB |
-| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | centred at tt: 0.941 MHz and 94 kHz (ac_fast, ac_slow, no mismatch); at slow 0.730 to 0.855 MHz and 72 to 84 kHz with mismatch; the whole run's worst margins are in the README |
+| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | centred at tt: 0.941 MHz and 94 kHz (ac_fast, ac_slow, no mismatch); at slow 0.730 to 0.855 MHz and 72 to 84 kHz with mismatch; with mismatch over every point 0.730 to 1.262 MHz and 71.6 to 124.4 kHz |
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
-| DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 86.8 uA at tt |
+| DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
 | DR-5 | thd_fast's margin_v (least Vds - Vdsat of the output stacks and tails, slice 1) | printed at every point; least 0.064 V at tt, 2.7 V, -40 C |
 | DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); the faults are not built yet (pending) |
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for avelo_ctrl (pending) |
 | DR-8 | func (light-load, fast, light-load; every window judged) | met at tt: ripple 0.27, 0.74, 0.27 %; avelo_ctrl in the run waits for the controller (pending) |
 | DR-9 | model_f3db | not built yet (pending) |
-| DR-10 | cmfb_fast, cmfb_slow at every point | met: 63 degrees or more on O and 74 or more on M in fast range, 88 or more in light-load, at tt and slow |
+| DR-10 | cmfb_fast, cmfb_slow at every point | met: 63 degrees or more on O and 74 or more on M in fast range, 88 or more in light-load, at every point |
 | DR-11 | CI time | recorded in the README |
 | S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met at tt: gain -0.045 to -0.029 dB |
 | S-2 | ctrl_bench with dvdd-first and avdd-dropout sequences | not built yet (pending: avelo_ctrl_ready_bias_ok) |
