@@ -11,7 +11,7 @@ test that holds it and its status now. Figures are from the schematic; "tt run" 
 | DR-2 | f3db_fast, f3db_slow, 10 samples at every point | centred at tt: 0.941 MHz and 94 kHz (ac_fast, ac_slow, no mismatch); at slow 0.730 to 0.855 MHz and 72 to 84 kHz with mismatch; with mismatch over every point 0.730 to 1.262 MHz and 71.6 to 124.4 kHz |
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
 | DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
-| DR-5 | thd_fast's margin_v (least Vds - Vdsat of the output stacks and tails, slice 1) | printed at every point; least 0.064 V at tt, 2.7 V, -40 C |
+| DR-5 | thd_fast's margin_v (least Vds - Vdsat of the output stacks and tails, slice 1) | printed at every point; in the CI run the least is 0.054 V, on the PMOS source of the output stack (slow, -40 C, 2.7 V) |
 | DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); the faults are not built yet (pending) |
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for avelo_ctrl (pending) |
 | DR-8 | func (light-load, fast, light-load; every window judged) | met at tt: ripple 0.27, 0.74, 0.27 %; avelo_ctrl in the run waits for the controller (pending) |
