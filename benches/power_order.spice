@@ -27,7 +27,7 @@ foreach first 0 1
   meas tran bias_ok_before_v find v(bias_ok) at=90u
   meas tran en_after_v find v(xdut.xcore.en) at=175u
   meas tran bias_ok_after_v find v(bias_ok) at=175u
-  meas tran vout_cm_after_v find v(outp) at=175u
+  meas tran outp_after_v find v(outp) at=175u
 end
 .endc
 .end

@@ -31,19 +31,19 @@ T {K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source} 460 40 0
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=r1}
-T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 860 40 0 0 0.2 0.2 {}
+T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l11 lab=r1}
 C {lab_pin.sym} 1200 30 0 1 {name=l12 lab=r2}
-T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 1260 40 0 0 0.2 0.2 {}
+T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l13 lab=r2}
 C {lab_pin.sym} 1600 30 0 1 {name=l14 lab=r3}
-T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 1660 40 0 0 0.2 0.2 {}
+T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l15 lab=r3}
 C {lab_pin.sym} 2000 30 0 1 {name=l16 lab=rs}
-T {core R = 4 x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R} 2060 40 0 0 0.2 0.2 {}
+T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 2060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}

@@ -17,7 +17,7 @@ pm('MP1', W1, L1, 'avdd', 'vbp', 'vbp', 'avdd', 'gm device: slice input type and
 pm('MP2', W1, L1, 'rs', 'vbp', 'vbn', 'rs', 'K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source', m=4)
 nodes = ['avdd'] + ['r%d' % k for k in range(1, P['NRS'])] + ['rs']
 for k in range(P['NRS']):
-    rp('R%d' % (k + 1), nodes[k], nodes[k + 1], 'core R = %d x identical rppd w=0.5u (58 kohm each, 234 kohm): l is the cutoff trim knob, gm ~ 1/R' % P['NRS'])
+    rp('R%d' % (k + 1), nodes[k], nodes[k + 1], 'core R = %d x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R' % P['NRS'])
 nm('MN2', '2u', '8u', 'n2', 'vbn', 'avss', 'unit NMOS mirror, w/l=2u/8u: Vov ~0.3 V at 1 uA, long for matching')
 nm('MNC2', '2u', '1u', 'vbn', 'vcn', 'n2', 'cascode (low-voltage cascode diode): MN2 sees the same Vds as MN1 and the outputs')
 nm('MN1', '2u', '8u', 'n1', 'vbn', 'avss', 'unit NMOS: forces I(MP1) = I(MP2)')
