@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists
 
 # NETLISTS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/avelo_integ.spice
 
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
@@ -18,6 +18,10 @@ build/netlists/%.spice: cells/%.sch
 	@grep -q -i '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 build/netlists/avelo_gm.spice: cells/avelo_gm_slice.sch cells/avelo_gm_slice.sym
+
+# the drawn cell's schematic: avelo_integ with the leaf cells it holds
+build/netlists/avelo_integ.spice: spice/avelo_integ.spice build/netlists/avelo_gm.spice build/netlists/avelo_cmfb.spice
+	cat $^ > $@
 
 # SCHEMATICS, written by their generators
 schematics:
