@@ -5,7 +5,7 @@ CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics test run check signoff table clean
+.PHONY: all netlists layout schematics test run check signoff table clean
 
 all: netlists
 
@@ -22,6 +22,16 @@ build/netlists/avelo_gm.spice: cells/avelo_gm_slice.sch cells/avelo_gm_slice.sym
 # the drawn cell's schematic: avelo_integ with the leaf cells it holds
 build/netlists/avelo_integ.spice: spice/avelo_integ.spice build/netlists/avelo_gm.spice build/netlists/avelo_cmfb.spice
 	cat $^ > $@
+
+# LAYOUT of the integrator cell, from IHP's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/layout/avelo_integ.gds
+
+build/layout/avelo_integ.gds: layout/avelo_integ.py
+	$(KLAYOUT) -r layout/avelo_integ.py
+
+docs/avelo_integ_layout.png: layout/avelo_integ.py
+	AVELO_PNG=$@ $(KLAYOUT) -r layout/avelo_integ.py
 
 # SCHEMATICS, written by their generators
 schematics:
@@ -40,7 +50,7 @@ run: netlists
 	signoff sim signoff/avelo.toml func --corner tt
 
 # SIGN-OFF
-signoff: netlists
+signoff: netlists build/layout/avelo_integ.gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff

@@ -76,6 +76,7 @@ Tools the project needs: ngspice (45), xschem, Python 3 with numpy and pytest, t
 | `make run` | builds the netlists and runs the main job: the func bench at tt (power-up in light-load, to fast and back), printing ripple_pct and gain_db for each window |
 | `make check` | the test command: builds the netlists from the xschem sources, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make table` | copies the last sign-off run's table into the Results section above |
+| `make layout` | draws the integrator cell avelo_integ with IHP's PCells into build/layout/avelo_integ.gds (KLayout) |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On this 8-core machine the whole of CI (installs, netlists, tests and the sign-off run, which ends SIGNOFF OPEN) took 1432 s, of which the sign-off's spec check took 1412 s.
 
@@ -95,6 +96,7 @@ Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; d
 |---|---|
 | `cells/` | the leaf cells as xschem schematics: avelo_gm (with avelo_gm_slice), avelo_cmfb, avelo_bias, avelo_cbias, avelo_ls |
 | `spice/` | the levels above them: avelo_integ, avelo_core (capacitors, references, wire loads), avelo_filter |
+| `layout/` | the layout script of avelo_integ (floorplan and results in `docs/layout.md`) |
 | `benches/` | one ngspice deck for each bench that the specification's rows name |
 | `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
