@@ -20,19 +20,19 @@ xbias avdd avss dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bia
 xcbias avdd avss ib_cb vbpc vbnc avelo_cbias
 xls avdd avss dvdd range en en_b avelo_ls
 
-* ESTIMATED WIRE LOADS
-* Schematic estimates until the integrator cell is drawn and extracted; all wire loads live here.
-cw_inp inp avss 30f
-cw_inn inn avss 30f
-cw_mp mp avss 60f
-cw_mn mn avss 60f
-cw_outp outp avss 80f
-cw_outn outn avss 80f
-cw_vcm vcm avss 40f
-cw_vbpc vbpc avss 50f
-cw_vbnc vbnc avss 50f
-cw_en en avss 60f
-cw_en_b en_b avss 60f
-cw_cmi_m cmi_m avss 30f
-cw_cmi_o cmi_o avss 30f
+* ESTIMATED WIRE LOADS BETWEEN THE CELLS
+* The integrator cell is extracted with its own wiring; these are the runs between the blocks.
+cw_inp inp avss 20f
+cw_inn inn avss 20f
+cw_mp mp avss 40f
+cw_mn mn avss 40f
+cw_outp outp avss 40f
+cw_outn outn avss 40f
+cw_vcm vcm avss 30f
+cw_vbpc vbpc avss 30f
+cw_vbnc vbnc avss 30f
+cw_en en avss 40f
+cw_en_b en_b avss 40f
+cw_cmi_m cmi_m avss 10f
+cw_cmi_o cmi_o avss 10f
 .ends avelo_core

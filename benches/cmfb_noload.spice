@@ -1,0 +1,85 @@
+* cmfb_noload: loop gain of both CM loops with the outputs unloaded (the ADC's 2 pF absent),
+* fast then light-load range, each loop broken at its cmo-cmi joint by double injection
+.include ../spice/avelo_core.spice
+
+.param fast=1
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrange range_drive 0 {fast*dvdd}
+rrange range_drive range 1k
+
+* SOURCE, NO LOAD
+vref ref 0 1.0
+rvcm ref vcm 1k
+rinp ref inp 500
+rinn ref inn 500
+xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok cmo_m cmi_m cmo_o cmi_o avelo_core
+
+* INJECTION
+vinj_m cmi_m cmo_m dc 0 ac 0
+iinj_m 0 cmi_m dc 0 ac 0
+vinj_o cmi_o cmo_o dc 0 ac 0
+iinj_o 0 cmi_o dc 0 ac 0
+
+.control
+set num_threads=1
+foreach level 1 0
+  alterparam fast=$level
+  reset
+  * operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
+  optran 1 1 1 20n 30u 20u
+  if $level eq 1
+    set rng = fast
+  else
+    set rng = slow
+  end
+
+  * M PAIR
+  alter @vinj_m[acmag] = 1
+  ac dec 40 10 1G
+  let tv = -v(cmo_m)/v(cmi_m)
+  set tvplot = $curplot
+  alter @vinj_m[acmag] = 0
+  alter @iinj_m[acmag] = 1
+  ac dec 40 10 1G
+  let ti = i(vinj_m)/(1 - i(vinj_m))
+  let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac ugf_m when loop_mag=1 fall=1
+  meas ac phase_m find loop_deg at=ugf_m
+  let pm_m = 180 + phase_m
+  if real(loop[0]) le 0
+    echo "M pair, $rng range: low-frequency loop gain is not negative feedback"
+    let pm_m = -180
+  end
+  print loop_mag[0] loop_mag[40] loop_mag[80] loop_mag[120]
+  echo "pm_m_{$rng}_deg = $&pm_m"
+  echo "ugf_m_{$rng}_hz = $&ugf_m"
+  alter @iinj_m[acmag] = 0
+
+  * O PAIR
+  alter @vinj_o[acmag] = 1
+  ac dec 40 10 1G
+  let tv = -v(cmo_o)/v(cmi_o)
+  set tvplot = $curplot
+  alter @vinj_o[acmag] = 0
+  alter @iinj_o[acmag] = 1
+  ac dec 40 10 1G
+  let ti = i(vinj_o)/(1 - i(vinj_o))
+  let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac ugf_o when loop_mag=1 fall=1
+  meas ac phase_o find loop_deg at=ugf_o
+  let pm_o = 180 + phase_o
+  if real(loop[0]) le 0
+    echo "O pair, $rng range: low-frequency loop gain is not negative feedback"
+    let pm_o = -180
+  end
+  echo "pm_o_{$rng}_deg = $&pm_o"
+  echo "ugf_o_{$rng}_hz = $&ugf_o"
+  alter @iinj_o[acmag] = 0
+end
+.endc
+.end
