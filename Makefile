@@ -33,10 +33,14 @@ build/layout/avelo_integ.gds: layout/avelo_integ.py
 docs/avelo_integ_layout.png: layout/avelo_integ.py
 	AVELO_PNG=$@ $(KLAYOUT) -r layout/avelo_integ.py
 
-# SCHEMATICS, written by their generators
+# SCHEMATIC PICTURE of the drawn avelo_cmfb (xschem, under a virtual display)
+docs/avelo_cmfb.png: cells/avelo_cmfb.sch
+	cd cells && xvfb-run -a xschem --tcl 'set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem' \
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' avelo_cmfb.sch < /dev/null
+
+# SCHEMATICS, written by their generators (avelo_cmfb is drawn in xschem)
 schematics:
 	$(PYTHON) tools/schematics/gm.py cells
-	$(PYTHON) tools/schematics/cmfb.py cells/avelo_cmfb.sch
 	$(PYTHON) tools/schematics/cbias.py cells/avelo_cbias.sch
 	$(PYTHON) tools/schematics/bias.py cells
 	$(PYTHON) tools/schematics/ls.py cells

@@ -396,27 +396,31 @@ def riser(top, x, y, y1, rows, lanes, name=None, stack=True):
     if name:
         label(top, 5, x, y1, name)
 
-# CMFB: avelo_cmfb in three rows. Loads mirrored about the centre (D X Y X D), the two input
-# pairs interdigitated A B B A in wells on their tails, tails A and B interleaved around the
-# reference. A device more goes into its row's list, with its nets in the row's tracks.
-CW, CH = 108.0, 21.3
+# CMFB: avelo_cmfb in three rows. Loads mirrored about the centre (X D Y D X): the output diode
+# beside the mirror, the signal diode at the ends; the two input pairs interdigitated A B B A in
+# wells on their tails; tails A and B interleaved around the reference, the CM sources at the
+# ends. A device more goes into its row's list, with its nets in the row's tracks.
+CW, CH = 176.0, 21.3
 N1 = ("nmosHV", 1, 4, 1)
 MX, MY, MD = N1 + (["avss", "nx"], "nx"), N1 + (["avss", "vcm_ctl"], "nx"), N1 + (["avss", "vcm_ctl"], "vcm_ctl")
 P2 = ("pmosHV", 2, 4, 1)
 TA, TB, MR = P2 + (["avdd", "ta"], "ibias"), P2 + (["avdd", "tb"], "ibias"), P2 + (["avdd", "ibias"], "ibias")
+MS = ("pmosHV", 2.1, 4, 1, ["avdd", "vcm_ctl"], "ibias")
 P3 = ("pmosHV", 3, 4, 1)
+XP = 65.8                                     # the pairs' row, centred over the loads
 CMFB_ROWS = [
     # x, y, devices, tracks (bottom first)
-    (1.0, 2.2, [MD] * 3 + [MX] * 4 + [MY] * 3 + [MX] * 4 + [MD] * 3, ["avss", "nx", "vcm_ctl"]),
-    (33.3, 6.0, [("ntap1", 1.0, "ta"), P3 + (["ta", "nx"], "zp"), ("gap", 2.2),             # MA1
-                 P3 + (["tb", "nx"], "zn"), P3 + (["tb", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "tb"), ("gap", 2.2),  # MB1 MB2
-                 P3 + (["ta", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "ta")],                    # MA2
+    (1.0, 2.2, [MX] * 4 + [MD] * 9 + [MY] * 3 + [MD] * 9 + [MX] * 4, ["avss", "nx", "vcm_ctl"]),
+    (XP, 6.0, [("ntap1", 1.0, "ta"), P3 + (["ta", "nx"], "zp"), ("gap", 2.2),              # MA1
+               P3 + (["tb", "nx"], "zn"), P3 + (["tb", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "tb"), ("gap", 2.2),  # MB1 MB2
+               P3 + (["ta", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "ta")],                     # MA2
      ["ta", "tb", "nx", "vcm_ctl", "zp", "vcm", "zn"]),
-    (15.2, 13.8, [TA, TB, TA, TB, TB, MR, MR, TA, TA, TB, TA, TB], ["avdd", "ibias", "ta", "tb"]),
+    (32.2, 13.8, [MS] * 3 + [TA, TB, TA, TB, TB, MR, MR, TA, TA, TB, TA, TB] + [MS] * 3,
+     ["avdd", "ibias", "ta", "tb", "vcm_ctl"]),
 ]
-CMFB_WELLS = [(33.3, 39.98), (43.18, 56.54), (59.74, 67.42)]     # input pair wells: x ranges of their Activ
-CMFB_COLS = {"avss": 97.5, "nx": 98, "vcm_ctl": 99, "ta": 100, "tb": 101, "avdd": 102, "ibias": 103,
-             "zp": 104, "vcm": 105, "zn": 106}
+CMFB_WELLS = [(XP, XP + 6.68), (XP + 9.88, XP + 23.24), (XP + 26.44, XP + 34.12)]  # input pair wells: Activ's x ranges
+CMFB_COLS = {"avss": 165.5, "nx": 166, "vcm_ctl": 167, "ta": 168, "tb": 169, "avdd": 170, "ibias": 171,
+             "zp": 172, "vcm": 173, "zn": 174}
 
 def cmfb(name):
     c = ly.create_cell(name)
@@ -424,8 +428,8 @@ def cmfb(name):
     box(c, NWELL, 0, 13.8 - 0.62, CW, 19.1 + 1.62)
     for x0, x1 in CMFB_WELLS:
         box(c, NWELL, x0 - 0.62, 6.0 - 0.62, x1 + 0.62, 9.0 + 0.62)
-    tap(c, "ptap1", 1, 0.4, 106)
-    tap(c, "ntap1", 1, 19.1, 106)
+    tap(c, "ptap1", 1, 0.4, CW - 2)
+    tap(c, "ntap1", 1, 19.1, CW - 2)
     ty = {}
     for x, y, devs, nets in CMFB_ROWS:
         t, xs, _ = row(c, x, y, devs, nets)

@@ -16,7 +16,7 @@ Drawn layout of avelo_integ (wells, diffusion, poly, Metal1 to Metal5), from
 | array | two rows of twelve tiles | A and B slices in a checkerboard, every other tile mirrored; slice 1 of gm_a and of gm_b side by side at the centre of row 1; a dummy tile (every device shorted to its supply) at each end of each row |
 | lanes | Metal4, across each row | one lane for each tile port (A and B lanes for p, n, vpt, vps, vgn; a second lane for en and en_b that slice 1 takes instead, at avdd and avss); each tile drops a via3 on its own |
 | gm bias | 68 x 20.5 um, below each end of the array (gm_b's mirrored) | the 11 shared devices of one avelo_gm in three rows |
-| CMFB | 108 x 21.3 um, below the centre | loads D X Y X D mirrored about the centre; input pairs A B B A in wells on their tails; tails A and B interleaved around the reference |
+| CMFB | 176 x 21.3 um, below the centre | 51 devices; loads X D Y D X mirrored about the centre, the 18 output-diode units beside the mirror; input pairs A B B A in wells on their tails; tails A and B interleaved around the reference, three CM sources at each end |
 | risers | Metal5, up over the array | every net between the blocks and the lanes; the ports are labelled at their top ends |
 
 Inside the tile and the blocks: Metal1 source/drain strips and gate lines, Metal2 bars over the
@@ -36,17 +36,17 @@ a 0.5 um pitch; see the failure note avelo_integ lane coupling.
 | figure | value |
 |---|---|
 | DRC (kit's KLayout deck) | 0 violations |
-| LVS (Magic, netgen) | match: 475 devices, 18 ports; the 84 dummy devices dropped as shorted |
+| LVS (Magic, netgen) | match: 493 devices, 18 ports; the 84 dummy devices dropped as shorted |
 | size | 516.3 x 86.7 um, 44,760 um2 |
-| wiring capacitance, all nets (avelo_integ.wiring_fF) | 5418 fF |
+| wiring capacitance, all nets (avelo_integ.wiring_fF) | 5562 fF |
 
 Wiring capacitance of the signal nets, summed from the capacitors of the extracted netlist
 (to ground and to other nets):
 
 | net | total fF | largest part |
 |---|---|---|
-| zp | 192 | avss 56, vbpc 33 |
-| zn | 188 | avss 75, cmi 25 |
+| zp | 203 | avss 57, vbpc 33 |
+| zn | 195 | avss 75, cmi 25 |
 | xp | 117 | vbnc 35, xn 32 |
 | xn | 108 | avss 46, xp 32 |
 | yp | 117 | avss 38, en_b 32 |
