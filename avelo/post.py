@@ -1,4 +1,4 @@
-"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|func [DIR]."""
+"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|margin|func [DIR]."""
 
 import math
 import os
@@ -25,22 +25,26 @@ GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails t
 
 
 def thd_figures(columns):
-    """THD, HD2, HD3 over the last whole periods, and the least stack margin."""
+    """THD, HD2, HD3 over the last whole periods."""
     time = columns["time"]
-    vout = columns["vout"]
     start = time[-1] - THD_PERIODS / THD_FUNDAMENTAL_HZ
-    amplitudes = spectrum.harmonics(time, vout, THD_FUNDAMENTAL_HZ, start, THD_PERIODS, THD_HARMONICS)
+    amplitudes = spectrum.harmonics(time, columns["vout"], THD_FUNDAMENTAL_HZ, start, THD_PERIODS, THD_HARMONICS)
     figures = spectrum.distortion(amplitudes)
     figures["vout_pk"] = amplitudes[0]
+    return figures
 
-    inside = time >= start
+
+def margin_figures(columns):
+    """The least stack margin over the same last whole periods, and where it is."""
+    time = columns["time"]
+    if time[-1] - time[0] < THD_PERIODS / THD_FUNDAMENTAL_HZ:
+        raise spectrum.WaveformError("the margin waveform is shorter than its window")
+    inside = time >= time[-1] - THD_PERIODS / THD_FUNDAMENTAL_HZ
     margins = {name: float(np.min(values[inside])) for name, values in columns.items() if name.startswith("margin_")}
     if not margins:
-        raise spectrum.WaveformError("the thd waveform has no margin_ column")
+        raise spectrum.WaveformError("the margin waveform has no margin_ column")
     name, value = spectrum.least(margins)
-    figures["margin_v"] = value
-    figures["margin_at"] = name[len("margin_"):]
-    return figures
+    return {"margin_v": value, "margin_at": name[len("margin_"):]}
 
 
 def level_segments(time, level, threshold):
@@ -96,8 +100,8 @@ def func_figures(columns):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("thd", "func"):
-        print("usage: python3 -m avelo.post thd|func [DIR]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("thd", "margin", "func"):
+        print("usage: python3 -m avelo.post thd|margin|func [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{argv[1]}.dat")
@@ -108,6 +112,9 @@ def main(argv):
             for key in ("thd_db", "hd2_db", "hd3_db"):
                 print(f"{key} = {figures[key]:.3f}")
             print(f"vout_pk = {figures['vout_pk']:.5f}")
+            return 0
+        if argv[1] == "margin":
+            figures = margin_figures(columns)
             print(f"margin_v = {figures['margin_v']:.4f}")
             print(f"least margin on {figures['margin_at']}")
             return 0

@@ -22,5 +22,7 @@ meas ac gain_db find hdb at=100
 let hrel = hdb - gain_db
 meas ac peak_db max hrel
 meas ac f3db_hz when hrel=-3 fall=1
+* stopband: the highest response from 10 f0 to 100 f0
+meas ac stop_db max hrel from=1e6 to=10e6
 .endc
 .end

@@ -53,7 +53,6 @@ foreach level 1 0
     echo "M pair, $rng range: low-frequency loop gain is not negative feedback"
     let pm_m = -180
   end
-  print loop_mag[0] loop_mag[40] loop_mag[80] loop_mag[120]
   echo "pm_m_{$rng}_deg = $&pm_m"
   echo "ugf_m_{$rng}_hz = $&ugf_m"
   alter @iinj_m[acmag] = 0

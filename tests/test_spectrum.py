@@ -111,15 +111,28 @@ def test_least_margin_in_both_orders():
     assert spectrum.least({"m_low": 0.31, "o_high": 0.12}) == ("o_high", 0.12)
 
 
-def test_thd_margin_is_the_least_over_the_window():
+def test_margin_is_the_least_over_the_window():
     time = jittered_time(30e-6, 4e-9)
-    value = harmonic_signal(time, 200e3, 0.5, 0.0, 0.0)
     falling = 0.4 - 0.3 * time / time[-1]
     for first, second, expected in ((falling, 0.25 + 0 * time, "a"), (0.25 + 0 * time, falling, "b")):
-        path = write_case("thd_margin.dat", {"time": time, "vout": value, "margin_a": first, "margin_b": second})
-        figures = post.thd_figures(spectrum.read_waveform(path))
+        path = write_case("thd_margin.dat", {"time": time, "margin_a": first, "margin_b": second})
+        figures = post.margin_figures(spectrum.read_waveform(path))
         assert figures["margin_at"] == expected
         assert figures["margin_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_margin_ignores_the_settling_before_the_window():
+    time = jittered_time(30e-6, 4e-9)
+    dip = np.where(time < 15e-6, -0.5, 0.2)
+    path = write_case("thd_margin.dat", {"time": time, "margin_a": dip})
+    assert post.margin_figures(spectrum.read_waveform(path))["margin_v"] == pytest.approx(0.2)
+
+
+def test_margin_without_columns_fails():
+    time = jittered_time(30e-6, 4e-9)
+    path = write_case("thd_margin.dat", {"time": time, "vout": 0 * time})
+    with pytest.raises(spectrum.WaveformError, match="no margin_"):
+        post.margin_figures(spectrum.read_waveform(path))
 
 
 # FUNC WINDOWS
