@@ -5,7 +5,7 @@ CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout schematics test run check signoff table clean
+.PHONY: all netlists layout schematics test run check signoff table clean crossings margins
 
 all: netlists
 
@@ -60,6 +60,21 @@ signoff: netlists build/layout/avelo_integ.gds
 check: netlists test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# RECORDED RUNS, outside CI (results in docs/runs.md)
+CROSSINGS := sweeps/crossings.toml
+crossings: netlists layout
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
+		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
+	signoff sim $(CROSSINGS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
+		--out build/crossings/source_cm 2>&1 | tee build/crossings/source_cm.txt
+
+# stack margins need the devices' own probes, so they run on the schematic
+margins: netlists
+	@mkdir -p build/margins
+	signoff sim signoff/avelo.toml margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
+		--out build/margins/run 2>&1 | tee build/margins/margins.txt
 
 # RESULTS TABLE
 table:

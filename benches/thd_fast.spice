@@ -3,13 +3,16 @@
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
+* source common mode against vcm (the crossings move it by 50 mV)
+.param src_cm=0
+
 vavdd avdd 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 pwl(0 0 20u {dvdd})
 vrange range_drive 0 pwl(0 0 20u {dvdd})
 rrange range_drive range 1k
 vref ref 0 1.0
-vsp sp ref sin(0 0.3 200k)
-vsn sn ref sin(0 -0.3 200k)
+vsp sp ref sin({src_cm} 0.3 200k)
+vsn sn ref sin({src_cm} -0.3 200k)
 xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
