@@ -88,7 +88,7 @@ The whole filter works at every corner on its schematic: every binding row that 
 - the drawn and extracted integrator cell, and the four planted faults;
 - the two stretch offset rows, unmet: 5.6 mV sigma in fast range and 11.8 mV in light-load at tt, against 5 mV.
 
-Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `doc/design_review.rst` and `docs/review.md`.
+Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
 
 ## Sources
 

@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the plan's design review (AVELO design review of the plan, DR-1 to DR-11) and of the
-second review (S-1 to S-3, kept with the first in doc/design_review.rst), with the bench, run or
+second review (S-1 to S-3, kept with the first in docs/design_review.rst), with the bench, run or
 test that holds it and its status now. Figures are from the schematic; "tt run" means
 `signoff sim signoff/avelo.toml BENCH --corner tt`, "corner runs" the same at slow and fast.
 
