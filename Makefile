@@ -5,7 +5,7 @@ CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout schematics test run check signoff table clean crossings margins
+.PHONY: all netlists layout test run check signoff table clean crossings margins
 
 all: netlists
 
@@ -38,13 +38,6 @@ docs/avelo_cmfb.png: cells/avelo_cmfb.sch
 	cd cells && xvfb-run -a xschem --tcl 'set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem' \
 	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' avelo_cmfb.sch < /dev/null
 
-# SCHEMATICS, written by their generators (avelo_cmfb is drawn in xschem)
-schematics:
-	$(PYTHON) tools/schematics/gm.py cells
-	$(PYTHON) tools/schematics/cbias.py cells/avelo_cbias.sch
-	$(PYTHON) tools/schematics/bias.py cells
-	$(PYTHON) tools/schematics/ls.py cells
-
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
@@ -63,17 +56,18 @@ check: netlists test signoff
 
 # RECORDED RUNS, outside CI (results in docs/runs.md)
 CROSSINGS := sweeps/crossings.toml
+JOBS ?=
 crossings: netlists layout
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
+	signoff sim $(CROSSINGS) $(JOBS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
 		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
-	signoff sim $(CROSSINGS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
+	signoff sim $(CROSSINGS) $(JOBS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
 		--out build/crossings/source_cm 2>&1 | tee build/crossings/source_cm.txt
 
 # stack margins need the devices' own probes, so they run on the schematic
 margins: netlists
 	@mkdir -p build/margins
-	signoff sim signoff/avelo.toml margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
+	signoff sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
 		--out build/margins/run 2>&1 | tee build/margins/margins.txt
 
 # RESULTS TABLE

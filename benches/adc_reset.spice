@@ -42,8 +42,11 @@ foreach level 1 0
     let tstop = 20e-6 + (1-$level)*80e-6 + span + 20e-6
     let tstep = 0.02/$rate
     tran $&tstep $&tstop 0 $&tstep
-    let from = tstop[0] - span[0]
-    let w = 2*pi*ftone[0]
+    let ftone = ($level*0.94e6 + (1-$level)*94e3)/5
+    let span = 2/ftone
+    let tstop = 20e-6 + (1-$level)*80e-6 + span + 20e-6
+    let from = tstop - span
+    let w = 2*pi*ftone
     let vout = v(outp) - v(outn)
     let vin = v(sp) - v(sn)
     let os = vout*sin(w*time)

@@ -28,22 +28,22 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=rs}
 T {K=4 copy of MP1 on R: gm(MP1) = 2/R (1-1/sqrt K) = 1/R; bulk=source} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=r1}
-T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {core R = 4 x identical rppd w=0.5u (about 57 kohm each at l = 114.7u, trimmed on the extracted integrator cell): l is the cutoff trim knob, gm ~ 1/R} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l11 lab=r1}
 C {lab_pin.sym} 1200 30 0 1 {name=l12 lab=r2}
-T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {core R = 4 x identical rppd w=0.5u (about 57 kohm each at l = 114.7u, trimmed on the extracted integrator cell): l is the cutoff trim knob, gm ~ 1/R} 1260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l13 lab=r2}
 C {lab_pin.sym} 1600 30 0 1 {name=l14 lab=r3}
-T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {core R = 4 x identical rppd w=0.5u (about 57 kohm each at l = 114.7u, trimmed on the extracted integrator cell): l is the cutoff trim knob, gm ~ 1/R} 1660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l15 lab=r3}
 C {lab_pin.sym} 2000 30 0 1 {name=l16 lab=rs}
-T {core R = 4 x identical rppd w=0.5u (about 61 kohm each at l = 122.5u): l is the cutoff trim knob, gm ~ 1/R} 2060 40 0 0 0.2 0.2 {}
+T {core R = 4 x identical rppd w=0.5u (about 57 kohm each at l = 114.7u, trimmed on the extracted integrator cell): l is the cutoff trim knob, gm ~ 1/R} 2060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
@@ -188,35 +188,35 @@ C {lab_pin.sym} 1980 1040 0 0 {name=l110 lab=vbp}
 C {lab_pin.sym} 2020 1070 0 1 {name=l111 lab=d}
 C {lab_pin.sym} 2020 1040 0 1 {name=l112 lab=rd}
 T {replica of MP2 at half scale (2 x MP1 on 2R): gives I/2 at the final point} 2060 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD1 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD1 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l113 lab=avdd}
 C {lab_pin.sym} 0 1330 0 1 {name=l114 lab=rd1}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RD2 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RD2 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1270 0 1 {name=l115 lab=rd1}
 C {lab_pin.sym} 400 1330 0 1 {name=l116 lab=rd2}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1300 0 0 {name=RD3 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1300 0 0 {name=RD3 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1270 0 1 {name=l117 lab=rd2}
 C {lab_pin.sym} 800 1330 0 1 {name=l118 lab=rd3}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=RD4 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=RD4 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1270 0 1 {name=l119 lab=rd3}
 C {lab_pin.sym} 1200 1330 0 1 {name=l120 lab=rd4}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 1260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RD5 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RD5 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1270 0 1 {name=l121 lab=rd4}
 C {lab_pin.sym} 1600 1330 0 1 {name=l122 lab=rd5}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 1660 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1300 0 0 {name=RD6 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1300 0 0 {name=RD6 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1270 0 1 {name=l123 lab=rd5}
 C {lab_pin.sym} 2000 1330 0 1 {name=l124 lab=rd6}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 2060 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD7 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RD7 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l125 lab=rd6}
 C {lab_pin.sym} 0 1590 0 1 {name=l126 lab=rd7}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 60 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=RD8 w=0.5u l=122.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1560 0 0 {name=RD8 w=0.5u l=114.7u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1530 0 1 {name=l127 lab=rd7}
 C {lab_pin.sym} 400 1590 0 1 {name=l128 lab=rd}
 T {detector R = 2R: same rppd unit as the core; trim its l with the core} 460 1600 0 0 0.2 0.2 {}
