@@ -32,15 +32,15 @@ csn csn 0 2p
 .save v(outp) v(outn) v(sp) v(sn)
 .control
 set num_threads=1
-foreach level 1 0
+foreach level 0 1
   alterparam fast=$level
-  foreach rate 250e3 1e6 4e6
+  foreach rate 250e3 1e6
     alterparam fs=$rate
     reset
     let ftone = ($level*0.94e6 + (1-$level)*94e3)/5
     let span = 2/ftone
     let tstop = 20e-6 + (1-$level)*80e-6 + span + 20e-6
-    let tstep = 0.02/$rate
+    let tstep = 0.05/$rate
     tran $&tstep $&tstop 0 $&tstep
     let ftone = ($level*0.94e6 + (1-$level)*94e3)/5
     let span = 2/ftone

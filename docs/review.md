@@ -21,3 +21,16 @@ test that holds it and its status now. Figures are from the schematic; "tt run" 
 | S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met at tt: gain -0.045 to -0.029 dB |
 | S-2 | ctrl_bench with dvdd-first and avdd-dropout sequences | not built yet (pending: avelo_ctrl_ready_bias_ok) |
 | S-3 | clk frequency range stated, ctrl_bench at both ends | not built yet (pending: avelo_ctrl_clock_range) |
+
+Findings of the review of the first circuit (AVELO design review of the plan, section "Review of
+the first circuit"):
+
+| id | held by | status |
+|---|---|---|
+| R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); the generators and their test removed; avelo_bias not redrawn yet (pending) |
+| R-2 | f3db_fast, f3db_slow with their samples | not built yet: avelo_bias keeps m= on three kit devices (pending) |
+| R-3 | startup's bias_ok figures on the 20 us and 1 ms ramps and the dropout | not built yet (pending) |
+| R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | built: output diode of 18 units with six current sources; unloaded O pair 64.9 deg or more in fast range at the three corners' own points (probe runs, schematic), loaded 84 deg; the sign-off run's figures are in the README |
+| R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
+| R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell; neutralisation of the bridge is later work |
+| R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere; docs/failures/margins-r7.md says why (pending) |
