@@ -62,14 +62,14 @@ The cutoff's worst margins in that run, with mismatch: fast range 0.730 MHz (12%
 | avdd, avss | supply | 2.7 to 3.6 V | analog supply |
 | dvdd | supply | 1.08 to 1.32 V | logic supply of `range` and `bias_ok` |
 | inp, inn | in | avdd | differential input, centred on vcm (within 50 mV), from a 1 kohm source |
-| outp, outn | out | avdd | differential output into the ADC's 2 pF per side |
+| outp, outn | out | avdd | differential output into the ADC's 2 pF per side; the outputs are the integrator nodes (about 1/gm: 51 kohm fast, 510 kohm light-load), so the ADC's sampling capacitor must stay connected or track without being reset between samples (a reset each sample costs gain in proportion to fs C/gm; see `docs/runs.md`, ADC with a resetting sampling capacitor) |
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
 | bias_ok | out | dvdd | high once the reference current is above half its final value |
 
 ## Use
 
-Tools the project needs: ngspice (45), xschem, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
+Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magic and netgen (through signoff), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
@@ -77,16 +77,32 @@ Tools the project needs: ngspice (45), xschem, Python 3 with numpy and pytest, t
 | `make check` | the test command: builds the netlists from the xschem sources, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make table` | copies the last sign-off run's table into the Results section above |
 | `make layout` | draws the integrator cell avelo_integ with IHP's PCells into build/layout/avelo_integ.gds (KLayout) |
+| `make crossings` | runs once, outside CI, each block's shortest bench at the crossings of the specification's ranges (`sweeps/crossings.toml`; results in `docs/runs.md`) |
+| `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On this 8-core machine the whole of CI (installs, netlists, tests and the sign-off run, which ends SIGNOFF OPEN) took 1432 s, of which the sign-off's spec check took 1412 s.
 
+## Layout
+
+The integrator cell avelo_integ (two avelo_gm and their avelo_cmfb, 493 devices) is drawn by one
+KLayout script and placed twice in avelo_core; every row of `signoff/avelo.toml` simulates its
+extracted netlist (C only) in both instances. It measures 516.3 x 86.7 um (44,760 um2), is clean
+in the kit's DRC deck and matches its schematic in LVS (Magic and netgen), from
+`signoff run signoff/avelo_integ.toml`. Floorplan and wiring figures are in `docs/layout.md`.
+
+![avelo_integ](docs/avelo_integ_layout.png)
+
 ## Status
 
-The whole filter works at every corner on its schematic: every binding row that has a bench is met. Still open, and listed in `signoff/pending` with reasons:
+Every binding row that has a bench is simulated with the extracted integrator cell; the cutoff
+was re-centred on it at tt (0.945 MHz and 92.7 kHz, `signoff sim signoff/avelo.toml ac_fast ac_slow
+--corner tt --samples 0`). Still open, and listed in `signoff/pending` with reasons:
 
 - the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
-- the drawn and extracted integrator cell, and the four planted faults;
-- the two stretch offset rows, unmet: 5.6 mV sigma in fast range and 11.8 mV in light-load at tt, against 5 mV.
+- the planted faults of the model and the logic;
+- avelo_bias's repairs of the second review (repeated units, an avdd supply-good detector on bias_ok) and its redraw;
+- the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack), not had everywhere;
+- the two stretch offset rows, unmet.
 
 Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
 
@@ -100,4 +116,6 @@ Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; d
 | `benches/` | one ngspice deck for each bench that the specification's rows name |
 | `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/`, `docs/` | the design review, the review table, design failures |
+| `sweeps/` | the configuration of the crossings run, kept outside `signoff/` so that CI does not run it |
+| `tests/` | tests of the spectrum measurement; `tests/faults/` holds the planted faults' patches |
+| `docs/` | the design review and its table, the layout, recorded runs, design failures, schematic pictures |

@@ -25,3 +25,26 @@ absent, as DR-7 of the plan's review requires of the analog side. The controller
 The specification binds noise in fast range only; this run records light-load for DR-3 of the
 plan's review. Light-load is a one-tenth copy, so its noise in volts is of the same order; the
 band up to 2 MHz holds about 20 times its cutoff, and its 1/f share is larger.
+
+## Output CM loop with the outputs unloaded
+
+`signoff sim signoff/avelo.toml cmfb_noload --corner tt` (schematic integrator, estimated wire
+loads) on the first cut: the O pair kept 19.2 deg at 8.08 MHz in fast range and 70.9 deg in
+light-load; the M pair 74.7 and 89.1 deg. Probe runs at tt, 3.3 V, 27 C with the outputs
+unloaded, each a change to avelo_cmfb alone (O pair, fast range):
+
+| change | O pair PM | output CM error |
+|---|---|---|
+| none (first cut) | 19.2 deg | 2.0 mV |
+| mirror MX, MY at l = 1 um | 23.1 deg | |
+| input pairs at l = 1 um | 10.0 deg | |
+| tails at l = 1 um | 3.8 deg | |
+| output diode 12 units, its current unchanged | 52.3 deg | 163 mV |
+| output diode 12 units with three 0.5 uA sources | 45.9 deg | 9.7 mV |
+| output diode 18 units with six 2 um sources | 65.4 deg | 17.5 mV |
+| output diode 18 units with six 2.1 um sources (kept) | 65.2 deg | 3.5 mV |
+
+The kept change gave, at the three corners' own points, 64.9 to 65.2 deg on the O pair and
+86.9 to 87.6 deg on the M pair unloaded in fast range, 85.8 deg or more in light-load, and
+84 deg on the O pair with the 2 pF (cmfb_fast). The sign-off run holds it at every point with
+the extracted cell (rows cmfb_noload_pm_*).
