@@ -65,7 +65,7 @@ The cutoff's worst margins in that run, with mismatch: fast range 0.730 MHz (12%
 | outp, outn | out | avdd | differential output into the ADC's 2 pF per side; the outputs are the integrator nodes (about 1/gm: 51 kohm fast, 510 kohm light-load), so the ADC's sampling capacitor must stay connected or track without being reset between samples (a reset each sample costs gain in proportion to fs C/gm; see `docs/runs.md`, ADC with a resetting sampling capacitor) |
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
-| bias_ok | out | dvdd | high once the reference current is above half its final value |
+| bias_ok | out | dvdd | high once avdd is above about 2.4 V (falls below about 2.3 V) and the reference current is above half its final value |
 
 ## Use
 
@@ -100,7 +100,6 @@ was re-centred on it at tt (0.945 MHz and 92.7 kHz, `signoff sim signoff/avelo.t
 
 - the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
 - the planted faults of the model and the logic;
-- avelo_bias's repairs of the second review (repeated units, an avdd supply-good detector on bias_ok) and its redraw;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack), not had everywhere;
 - the two stretch offset rows, unmet.
 

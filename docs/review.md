@@ -27,9 +27,9 @@ the first circuit"):
 
 | id | held by | status |
 |---|---|---|
-| R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); the generators and their test removed; avelo_bias not redrawn yet (pending) |
-| R-2 | f3db_fast, f3db_slow with their samples | not built yet: avelo_bias keeps m= on three kit devices (pending) |
-| R-3 | startup's bias_ok figures on the 20 us and 1 ms ramps and the dropout | not built yet (pending) |
+| R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); avelo_bias redrawn with its repairs (R-2, R-3), its unchanged part equal device for device; the generators and their test removed |
+| R-2 | f3db_fast, f3db_slow with their samples | built: repeated instances; at tt with 10 samples (schematic integrator, before the trim) the fast-range sigma went from 34.1 to 28.9 kHz at -40 C, 2.7 V, a weak sign with 10 samples |
+| R-3 | own rows bias_ok_share, bias_ok_avdd, bias_ok_fall_avdd, bias_ok_dropout, bias_ok_back (startup bench: 20 us ramp, zero-current release, 1 ms ramp and dropout of the reference alone) | built: an avdd supply-good detector (rppd divider against a long NMOS loaded by half the reference) is a third NOR input; bias_ok rises at avdd 2.42 to 2.56 V and falls at 2.30 to 2.41 V at the three corners' own points (probe runs before the trim); the 1 ms ramp runs avelo_bias alone (docs/failures/startup-slow-ramp-timestep.md) |
 | R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | built: output diode of 18 units with six current sources; unloaded O pair 64.9 deg or more in fast range at the three corners' own points (probe runs, schematic), loaded 84 deg; the sign-off run's figures are in the README |
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
 | R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell; neutralisation of the bridge is later work |
