@@ -48,3 +48,22 @@ The kept change gave, at the three corners' own points, 64.9 to 65.2 deg on the 
 86.9 to 87.6 deg on the M pair unloaded in fast range, 85.8 deg or more in light-load, and
 84 deg on the O pair with the 2 pF (cmfb_fast). The sign-off run holds it at every point with
 the extracted cell (rows cmfb_noload_pm_*).
+
+## ADC with a resetting sampling capacitor
+
+`signoff sim signoff/avelo.toml adc_reset --corner tt` (3.3 V, 27 C; extracted integrator cell,
+bias resistor at 122.5 um, before the final trim). Each output drives an ADC model of the bench:
+2 pF that tracks through 200 ohm for half of each sample period and is reset to 1.0 V while it
+holds (ngspice switches with 1 ns edges). The figure is the filter output's gain at f0/5 (a
+0.2 V peak differential tone) against the input, over two whole periods after settling.
+
+| range | 250 kS/s | 1 MS/s | 4 MS/s |
+|---|---|---|---|
+| fast (f0/5 = 188 kHz) | -0.15 dB | -0.27 dB | not finished |
+| light-load (f0/5 = 18.8 kHz) | -0.43 dB | -0.95 dB | not finished |
+
+With the 2 pF fixed the gain is -0.007 dB. The error grows with fs C/gm and is about three
+times larger in light-load, where gm is a tenth. The 4 MS/s runs did not finish within the
+bench's time limit (5 ns steps over 180 us) and were not repeated. The README's pins state
+what the filter needs of the ADC: a sampling capacitor that stays connected, or tracks without
+a reset.
