@@ -51,8 +51,9 @@ the extracted cell (rows cmfb_noload_pm_*).
 
 ## ADC with a resetting sampling capacitor
 
-`signoff sim signoff/avelo.toml adc_reset --corner tt` (3.3 V, 27 C; extracted integrator cell,
-bias resistor at 122.5 um, before the final trim). Each output drives an ADC model of the bench:
+`signoff sim signoff/avelo.toml adc_reset --corner tt` (3.3 V, 27 C; extracted integrator cell),
+twice: a first run with the bias resistor at 122.5 um gave the fast range, a second with the
+final 114.7 um gave light-load and fast range at 250 kS/s (-0.137 dB there). Each output drives an ADC model of the bench:
 2 pF that tracks through 200 ohm for half of each sample period and is reset to 1.0 V while it
 holds (ngspice switches with 1 ns edges). The figure is the filter output's gain at f0/5 (a
 0.2 V peak differential tone) against the input, over two whole periods after settling.
