@@ -68,3 +68,15 @@ times larger in light-load, where gm is a tenth. The 4 MS/s runs did not finish 
 bench's time limit (5 ns steps over 180 us) and were not repeated. The README's pins state
 what the filter needs of the ADC: a sampling capacitor that stays connected, or tracks without
 a reset.
+
+## Main function on the extracted cell
+
+`signoff sim signoff/avelo.toml func --corner tt` on the final netlist (extracted integrator cell,
+bias resistor at 114.7 um, repaired avelo_bias): ripple 0.25 to 0.68% over the three windows
+(limit 3%), passband gain -0.015 to -0.004 dB. The same run of startup at tt, slow and fast met
+the startup row (20.1 us at most) and every bias_ok row.
+
+## Crossings
+
+`make crossings` was started on the final netlist and had not finished when this work stopped,
+so no crossing result is recorded yet.
