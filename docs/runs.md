@@ -80,3 +80,7 @@ the startup row (20.1 us at most) and every bias_ok row.
 
 `make crossings` was started on the final netlist and had not finished when this work stopped,
 so no crossing result is recorded yet.
+
+## Slow corner on the extracted cell
+
+`signoff sim signoff/avelo.toml thd_fast cmfb_fast cmfb_noload --corner slow` on the final netlist: THD -56.2 dB worst (-40 C, 2.7 V); CM loop margins 88.3 deg (M) and 88.9 deg (O) loaded, 78.7 deg or more unloaded, both ranges, at all four points.
