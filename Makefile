@@ -60,15 +60,15 @@ JOBS ?=
 crossings: netlists layout
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(JOBS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
-		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
+		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners > build/crossings/corners.txt 2>&1; status=$$?; cat build/crossings/corners.txt; exit $$status
 	signoff sim $(CROSSINGS) $(JOBS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
-		--out build/crossings/source_cm 2>&1 | tee build/crossings/source_cm.txt
+		--out build/crossings/source_cm > build/crossings/source_cm.txt 2>&1; status=$$?; cat build/crossings/source_cm.txt; exit $$status
 
 # stack margins need the devices' own probes, so they run on the schematic
 margins: netlists
 	@mkdir -p build/margins
 	signoff sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
-		--out build/margins/run 2>&1 | tee build/margins/margins.txt
+		--out build/margins/run > build/margins/margins.txt 2>&1; status=$$?; cat build/margins/margins.txt; exit $$status
 
 # RESULTS TABLE
 table:
