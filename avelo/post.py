@@ -20,7 +20,7 @@ RANGES = {
     1: ("fast", 1e6, 5e-6),
 }
 STARTUP_S = 10e-6          # settling after the supply ramp, before the first settling count
-SIGNAL_PERIODS = 2         # whole periods of f0/5 in each window
+SIGNAL_PERIODS = 1         # whole periods of f0/5 in each window: both tones whole, so each is read alone
 GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails the run
 
 

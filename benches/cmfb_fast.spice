@@ -21,8 +21,11 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
-optran 1 1 1 20n 30u 20u
+* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
+* transient from a 5 us supply ramp (docs/failures/operating-point.md)
+* Every ac below makes its own the same way: after a transient op, ngspice would solve a later
+* Newton op with the supplies still at the ramp's start.
+optran 0 0 0 20n 10u 5u
 
 * M PAIR
 alter @vinj_m[acmag] = 1

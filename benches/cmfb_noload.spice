@@ -26,8 +26,14 @@ set num_threads=1
 foreach level 1 0
   alterparam fast=$level
   reset
-  * operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
-  optran 1 1 1 20n 30u 20u
+  * operating point (docs/failures/operating-point.md): in fast, Newton, gmin and source stepping
+  * fail on the extracted cell, so every ac below makes its own from a 10 us transient on a 5 us
+  * supply ramp; in light-load, gmin stepping reaches it (a transient leaves the off slices unsettled)
+  if $level eq 1
+    optran 0 0 0 20n 10u 5u
+  else
+    optran 1 1 1 20n 30u 20u
+  end
   if $level eq 1
     set rng = fast
   else

@@ -4,7 +4,9 @@
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
-.param t_fast=185u t_light=205u t_stop=360u
+* one window a segment after its settling (avelo.post): light-load 80 to 130 us, fast 140 to 145 us,
+* light-load 200 to 250 us; the run stops at 255 us
+.param t_fast=135u t_light=150u
 
 * SUPPLIES AND RANGE
 vavdd avdd 0 pwl(0 0 20u {vdd})
@@ -25,7 +27,7 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 .save v(avdd) v(dvdd) v(range) v(sig) v(outp) v(outn)
 .control
 set num_threads=1
-tran 10n 360u 0 20n
+tran 10n 255u 0 20n
 let avdd = v(avdd)
 let dvdd = v(dvdd)
 let range = v(range)

@@ -25,8 +25,9 @@ xint avdd 0 xp xn vcm vcm zp zn en en_b ib_a ib_b ib_c vcm vbpc vbnc cm cm avelo
 
 .control
 set num_threads=1
-* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
-optran 1 1 1 20n 30u 20u
+* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
+* transient from a 5 us supply ramp (docs/failures/operating-point.md)
+optran 0 0 0 20n 10u 5u
 ac lin 1 1k 1k
 * current pushed into zp by the integrator flows out through vzp's + terminal
 let gm = 2 * real(i(vzp))

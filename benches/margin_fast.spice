@@ -4,9 +4,9 @@
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
-vavdd avdd 0 pwl(0 0 20u {vdd})
-vdvdd dvdd 0 pwl(0 0 20u {dvdd})
-vrange range_drive 0 pwl(0 0 20u {dvdd})
+vavdd avdd 0 pwl(0 0 5u {vdd})
+vdvdd dvdd 0 pwl(0 0 5u {dvdd})
+vrange range_drive 0 pwl(0 0 5u {dvdd})
 rrange range_drive range 1k
 vref ref 0 1.0
 vsp sp ref sin(0 0.3 200k)
@@ -38,7 +38,7 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 * STACK MARGINS: slice 1 of each gm, Vds - Vdsat of every device between an output node and a rail
 .control
 set num_threads=1
-tran 10n 40u 0 10n
+tran 10n 25u 0 10n
 let margin_m_ncasc_zp = abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmcn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmcn.nsg13_hv_nmos[vdss])
 let margin_m_nsink_zp = abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmfn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmfn1.nsg13_hv_nmos[vdss])
 let margin_m_pcasc_zp = abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmkn.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xint_m.xgm_a.xs1.xmkn.nsg13_hv_pmos[vdss])

@@ -14,8 +14,9 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* operating point: gmin and source stepping first, then a 20 us supply ramp as at power-up
-optran 1 1 1 20n 30u 20u
+* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
+* transient from a 5 us supply ramp (docs/failures/operating-point.md)
+optran 0 0 0 20n 10u 5u
 noise v(outp,outn) vsp dec 20 1k 2Meg 1
 setplot noise2
 let vn = onoise_total * 1e6

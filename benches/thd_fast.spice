@@ -1,14 +1,15 @@
 * thd_fast: distortion at 1.2 Vpp differential, 200 kHz, fast range
-* avelo.post takes THD over the last two periods.
+* avelo.post takes THD over the last two periods (15 to 25 us). A 5 us supply ramp and a 25 us run
+* give the same figures as a 20 us ramp and 40 us (docs/runs.md).
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
 * source common mode against vcm (the crossings move it by 50 mV)
 .param src_cm=0
 
-vavdd avdd 0 pwl(0 0 20u {vdd})
-vdvdd dvdd 0 pwl(0 0 20u {dvdd})
-vrange range_drive 0 pwl(0 0 20u {dvdd})
+vavdd avdd 0 pwl(0 0 5u {vdd})
+vdvdd dvdd 0 pwl(0 0 5u {dvdd})
+vrange range_drive 0 pwl(0 0 5u {dvdd})
 rrange range_drive range 1k
 vref ref 0 1.0
 vsp sp ref sin({src_cm} 0.3 200k)
@@ -20,7 +21,7 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-tran 10n 40u 0 10n
+tran 10n 25u 0 10n
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -138,13 +138,13 @@ def test_margin_without_columns_fails():
 # FUNC WINDOWS
 
 def func_run(ripple=(0.01, 0.02, 0.01), gain=(1.0, 1.0, 1.0)):
-    """Power-up in light-load, fast from 185 us, light-load from 205 us; known tones in each."""
-    time = jittered_time(365e-6, 5e-9)
+    """Power-up in light-load, fast from 135 us, light-load from 150 us; known tones in each."""
+    time = jittered_time(260e-6, 5e-9)
     avdd = np.minimum(time / 20e-6, 1.0) * 3.3
     dvdd = np.minimum(time / 20e-6, 1.0) * 1.2
-    fast = (time >= 185e-6) & (time < 205e-6)
+    fast = (time >= 135e-6) & (time < 150e-6)
     level = np.where(fast, dvdd, 0.0)
-    segment = np.where(time < 185e-6, 0, np.where(fast, 1, 2))
+    segment = np.where(time < 135e-6, 0, np.where(fast, 1, 2))
     f0 = np.where(fast, 1e6, 100e3)
     vin = 0.3 * np.sin(2 * math.pi * f0 / 5 * time) + 0.3 * np.sin(2 * math.pi * 10 * f0 * time)
     scale = np.take(np.array(gain), segment)
@@ -157,8 +157,8 @@ def test_func_windows_follow_the_range_pin():
     windows = post.func_windows(func_run())
     assert [window[0] for window in windows] == ["light0", "fast1", "light2"]
     assert windows[0][1] == pytest.approx(79.8e-6, abs=1e-8)
-    assert windows[1][1] == pytest.approx(190e-6, abs=1e-7)
-    assert windows[2][1] == pytest.approx(255e-6, abs=1e-7)
+    assert windows[1][1] == pytest.approx(140e-6, abs=1e-7)
+    assert windows[2][1] == pytest.approx(200e-6, abs=1e-7)
     assert windows[1][3] == pytest.approx(200e3) and windows[1][4] == pytest.approx(10e6)
 
 

@@ -84,3 +84,49 @@ so no crossing result is recorded yet.
 ## Slow corner on the extracted cell
 
 `signoff sim signoff/avelo.toml thd_fast cmfb_fast cmfb_noload --corner slow` on the final netlist: THD -56.2 dB worst (-40 C, 2.7 V); CM loop margins 88.3 deg (M) and 88.9 deg (O) loaded, 78.7 deg or more unloaded, both ranges, at all four points.
+The fast-range CM loop figures of this run are void: three of each run's four ac analyses used
+an unpowered operating point (docs/failures/operating-point.md); they are taken again below.
+
+## Operating points and run lengths on the extracted cell
+
+Each figure below is from the extracted avelo_integ (C only) in both instances, ngspice 45 on
+one thread, on this machine (8 cores) while other runs shared it; times are wall-clock.
+
+- `signoff sim signoff/avelo.toml ac_fast --corner tt --samples 0` with the old operating point
+  (`optran 1 1 1 20n 30u 20u`): 143 s, f3db 0.94446 MHz; Newton, gmin and source stepping failed
+  before the transient operating point. The same run.sp with `optran 0 0 0 20n 10u 5u` (no
+  stepping, a 10 us transient from a 5 us ramp): 0.94438 MHz. Trials of steps, lengths and
+  tolerances are in docs/failures/operating-point.md.
+- `signoff sim signoff/avelo.toml ac_fast ac_slow -j 7` with `optran 0 0 0 20n 10u 5u` in both:
+  the 120 fast-range runs (three corners, four points, ten samples) all ended, f3db 0.728 to
+  1.244 MHz, in 1342 s together with 25 light-load runs (stopped: see below).
+- ac_slow at tt, 3.3 V, 27 C: 92.68 kHz and stopband -40.9 dB from gmin stepping
+  (`optran 1 1 1 20n 30u 20u`, 43 s); 92.29, 93.30 and 93.29 kHz (stopband -45.2, -45.1,
+  -45.0 dB) from transient operating points of 10, 30 and 60 us. Light-load keeps gmin stepping.
+- `signoff sim signoff/avelo.toml cmfb_fast cmfb_noload --corner tt -j 8` with each ac on its own
+  transient operating point: loaded 88.2 deg (M) and 88.8 to 89.1 deg (O); unloaded in fast
+  88.2 deg (M) and 78.4 to 79.6 deg (O); unloaded in light-load 89.9 deg (M), at the four points.
+- thd_fast at tt, -40 C, 2.7 V and 125 C, 3.6 V, the run.sp of `signoff sim` edited to a 5 us
+  ramp and a 25 us run: THD -61.003 and -71.012 dB, the same to the printed digit as with the
+  20 us ramp and 40 us run (-61.003 and -71.012 dB), in 150 s and 139 s against 232 s.
+- func at tt (the old 360 us run, read again with avelo.spectrum): one period of f0/5 in each
+  window gives ripple 0.2575, 0.6775 and 0.2585% and gain -0.0048, -0.0116 and -0.0042 dB at the
+  windows' old openings (79.8, 190.0 and 255.0 us), against 0.2548, 0.6776, 0.2558% and -0.0048,
+  -0.0150, -0.0044 dB with two periods. The run is now 255 us with one period a window.
+
+## Stack margins (R-7)
+
+`make margins JOBS="-j 2"`, that is `signoff sim signoff/avelo.toml margin_fast --schematic
+--corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125` (schematic: the device probes need it;
+the bench's 5 us ramp and 25 us run). Least Vds - Vdsat over the last two periods of the 1.2 Vpp,
+200 kHz drive, in volts, with the device that sets it:
+
+| Corner | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
+|---|---|---|---|---|
+| tt | 0.0635 o_psrc_zn | 0.0709 o_psrc_zn | 0.1060 m_nsink_zn | 0.1074 m_nsink_zn |
+| slow | 0.0577 o_psrc_zn | 0.0649 o_psrc_zn | 0.0959 m_nsink_zn | 0.0973 m_nsink_zn |
+| fast | 0.0709 o_psrc_zn | 0.0787 o_psrc_zn | 0.1174 m_nsink_zn | 0.1188 m_nsink_zn |
+
+The 0.1 V aim holds at 125 C at tt and fast only; when cold, the output integrator's PMOS source
+at zn (o_psrc_zn) is 0.058 to 0.079 V from saturation, at slow and -40 C, 2.7 V the least. The
+note docs/failures/margins-r7.md says why it stands.

@@ -11,7 +11,14 @@ currents, and the PMOS source's margin by its 16 um long device at the low-suppl
 Both are fixed in the drawn slice tile, so a change means a new tile, a new array and a new
 extraction.
 
-Status: not mended. Raising the input pair's and sources' area (lower 1/f and thermal noise)
-and shortening the PMOS source at the same current are the next steps; the stack margins at every
-point come from `make margins` (schematic, device probes) and are recorded in docs/runs.md when
-run. The binding rows (noise_fast at most 250 uV) stay met.
+Measured since: `make margins` (schematic, device probes, docs/runs.md) gives a least margin of
+0.058 V on the output integrator's PMOS source at zn (slow, -40 C, 2.7 V); cold, every corner is
+under 0.1 V (0.058 to 0.079 V), and at 125 C the fold sinks of the first integrator set it (0.096
+to 0.119 V). No stack leaves saturation at any point.
+
+Status: not mended. The PMOS source's Vdsat is set by its 1 um / 16 um size and its share of the
+slice current; a wider device at the same current lowers Vdsat but adds its drain capacitance to
+zn and its 1/f noise to the output, which is the row (noise_fast) already nearest its limit.
+Raising the input pair's and sources' area (lower 1/f and thermal noise) together with a wider,
+shorter PMOS source is the next step, and it means a new slice tile, array and extraction. The
+binding rows (noise_fast at most 250 uV, thd_fast at most -45 dB) stay met.

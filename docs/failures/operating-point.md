@@ -1,0 +1,39 @@
+# The operating point on the extracted cell
+
+**Seen.** With the extracted avelo_integ in both instances, the whole CI run did not end within its
+two hours. Each small-signal run at the fast range spent about 140 s on its operating point:
+Newton, dynamic and true gmin stepping and source stepping all failed (about 70 s), and a 30 us
+transient operating point from a 20 us supply ramp then took about 60 s. 240 mismatch ac runs,
+the noise, CM-loop and integ_gm runs each paid it.
+
+Reading the runs (ngspice 45, one thread, the ac_fast deck at tt unless named):
+
+- In fast, plain Newton does not converge even with 1000 iterations. It does, in 12 to 36
+  iterations, from a nodeset of the named nets together with the unnamed common-source (well)
+  nets of slices 2 to 10; the named nets alone are not enough. A nodeset of extracted net names
+  that follow the drawing's coordinates, with values for every corner, is no bench one can keep.
+- A transient operating point of 10 us from a 5 us ramp gives the same f3db as 30 us from 20 us
+  (0.9443785 against 0.9443784 MHz) in about a third of the time.
+- At SPICE's default reltol (1e-3) for the operating point it is faster again, but two mismatch
+  samples at -40 C did not end in 15 minutes; at reltol 1e-4 the same samples end in about
+  50 s. A 200 ns step with reltol 1e-3 ran 36,000 iterations and failed. Kept: 20 ns steps at
+  the project's reltol 1e-4, and 120 of 120 fast-range mismatch ac runs ended (0.728 to
+  1.244 MHz).
+- A transient operating point is the transient's last state, not a solved DC point. In
+  light-load, where nine slices of each gm are off, their nodes had not settled after 60 us:
+  ac_slow at tt gave 93.29 kHz and a stopband of -45.0 dB, against 92.68 kHz and -40.9 dB from
+  the operating point that dynamic gmin stepping reaches there in 25 s.
+- After a transient operating point, ngspice solves any later operating point of the same run
+  with its sources still at the ramp's start: the second `op` printed avdd = 0 V (1.8 V after a
+  20 us ramp stopped at 30 us). The CM-loop benches make one operating point for each of their
+  four ac runs, so in fast their later three ran about a wrong, unpowered point. Every cmfb_fast
+  and cmfb_noload fast-range figure taken on the extracted cell before this note is void;
+  light-load ones, whose operating points came from gmin stepping, are not affected (a second
+  op there repeats the first to every digit).
+
+**Fix.** Fast-range benches (ac_fast, noise_fast, cmfb_fast, integ_gm and cmfb_noload's fast
+half) use `optran 0 0 0 20n 10u 5u`: no Newton or stepping, so every ac makes its own operating
+point from a fresh 10 us transient, never a Newton solve after one. Light-load benches (ac_slow,
+noise_slow, cmfb_slow and cmfb_noload's light-load half, after its `reset`) keep
+`optran 1 1 1 20n 30u 20u`, where gmin stepping reaches the point. The CM-loop figures are taken
+again with the new decks (docs/runs.md).
