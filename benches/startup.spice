@@ -52,9 +52,10 @@ foreach s 0 1 2
   alterparam start=$s
   reset
   if $s lt 2
-    tran 20n 80u 0 50n
+    * 60 us: the final values from 50 to 60 us, after the 50 us limit, so a late start still shows
+    tran 20n 60u 0 50n
     let iavdd = -i(vavdd)
-    meas tran ifinal avg iavdd from=70u to=80u
+    meas tran ifinal avg iavdd from=50u to=60u
     let cm_error = (v(outp) + v(outn))/2 - v(vcm)
     let unsettled = ((abs(iavdd/ifinal - 1) gt 0.05) + (abs(cm_error) gt 0.02)) gt 0
     let t_start = vecmax(time * unsettled) * 1e6
@@ -67,7 +68,7 @@ foreach s 0 1 2
     let ok = v(bias_ok)
     let sup = v(avdd)
     let iref = v(avdd) - v(xdut.xcore.xbias.rs)
-    meas tran iref_final avg iref from=70u to=80u
+    meas tran iref_final avg iref from=50u to=60u
   else
     tran 1u 1.5m 0 10u
     echo "start $s"
