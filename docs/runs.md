@@ -113,6 +113,8 @@ one thread, on this machine (8 cores) while other runs shared it; times are wall
   window gives ripple 0.2575, 0.6775 and 0.2585% and gain -0.0048, -0.0116 and -0.0042 dB at the
   windows' old openings (79.8, 190.0 and 255.0 us), against 0.2548, 0.6776, 0.2558% and -0.0048,
   -0.0150, -0.0044 dB with two periods. The run is now 255 us with one period a window.
+- startup at tt with its two filter starts cut from 80 to 60 us (final values from 50 to 60 us):
+  every figure the same as with 80 us (t_start 4.3787 and 20.119 us, bias_ok rows unchanged).
 
 ## Stack margins (R-7)
 
@@ -130,5 +132,3 @@ the bench's 5 us ramp and 25 us run). Least Vds - Vdsat over the last two period
 The 0.1 V aim holds at 125 C at tt and fast only; when cold, the output integrator's PMOS source
 at zn (o_psrc_zn) is 0.058 to 0.079 V from saturation, at slow and -40 C, 2.7 V the least. The
 note docs/failures/margins-r7.md says why it stands.
-- startup at tt with its two filter starts cut from 80 to 60 us (final values from 50 to 60 us):
-  every figure the same as with 80 us (t_start 4.3787 and 20.119 us, bias_ok rows unchanged).
