@@ -11,7 +11,7 @@ test that holds it and its status now. Figures are from the schematic; "tt run" 
 | DR-2 | f3db_fast, f3db_slow, 10 samples at every point | centred at tt: 0.941 MHz and 94 kHz (ac_fast, ac_slow, no mismatch); at slow 0.730 to 0.855 MHz and 72 to 84 kHz with mismatch; with mismatch over every point 0.730 to 1.262 MHz and 71.6 to 124.4 kHz |
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
 | DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
-| DR-5 | thd_fast's margin_v (least Vds - Vdsat of the output stacks and tails, slice 1) | printed at every point; in the CI run the least is 0.054 V, on the PMOS source of the output stack (slow, -40 C, 2.7 V) |
+| DR-5 | margin_fast (least Vds - Vdsat of the output stacks and tails, slice 1, under the THD drive), `make margins` on the schematic at every point | recorded in docs/runs.md: 0.058 V least, on the output integrator's PMOS source (slow, -40 C, 2.7 V); every stack stays in saturation |
 | DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); the faults are not built yet (pending) |
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for avelo_ctrl (pending) |
 | DR-8 | func (light-load, fast, light-load; every window judged) | met at tt: ripple 0.27, 0.74, 0.27 %; avelo_ctrl in the run waits for the controller (pending) |
@@ -33,4 +33,4 @@ the first circuit"):
 | R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | built: output diode of 18 units with six current sources; unloaded O pair 64.9 deg or more in fast range at the three corners' own points (probe runs, schematic), loaded 84 deg; the sign-off run's figures are in the README |
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
 | R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell; neutralisation of the bridge is later work |
-| R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere; docs/failures/margins-r7.md says why (pending) |
+| R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere: stack margins 0.058 to 0.119 V, under 0.1 V at every cold point (docs/runs.md); docs/failures/margins-r7.md says why (pending) |
