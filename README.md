@@ -104,15 +104,17 @@ in the kit's DRC deck and matches its schematic in LVS (Magic and netgen), from
 ## Status
 
 Every binding row that has a bench is simulated with the extracted integrator cell; the cutoff
-was re-centred on it at tt (0.945 MHz and 92.7 kHz, `signoff sim signoff/avelo.toml ac_fast ac_slow
---corner tt --samples 0`). Still open, and listed in `signoff/pending` with reasons:
+was re-centred on it at tt (0.944 MHz and 92.7 kHz, `signoff sim signoff/avelo.toml ac_fast ac_slow
+--corner tt --samples 0`). The crossings of the specification's ranges (`make crossings`) meet
+every row. Still open, and listed in `signoff/pending` with reasons:
 
 - the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
 - the planted faults of the model and the logic;
-- the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack), not had everywhere;
+- the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
+- the avdd supply-good threshold, within 46 mV of the least supply at ss with fast passives, cold;
 - the two stretch offset rows, unmet.
 
-Runs kept outside CI (power-up order, light-load noise) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
+Runs kept outside CI (power-up order, light-load noise, crossings, stack margins, the operating-point trials) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
 
 ## Sources
 

@@ -37,3 +37,14 @@ point from a fresh 10 us transient, never a Newton solve after one. Light-load b
 noise_slow, cmfb_slow and cmfb_noload's light-load half, after its `reset`) keep
 `optran 1 1 1 20n 30u 20u`, where gmin stepping reaches the point. The CM-loop figures are taken
 again with the new decks (docs/runs.md).
+
+**Still open.** In CI's run of this fix (the clean clone's `signoff run`), gmin stepping in
+light-load failed at -40 C for most mismatch samples (at tt 7 of 10 at 2.7 V and at 3.6 V; at
+slow and fast 5 to 8 of 10), and those ac_slow runs took the transient operating point instead,
+about 200 s each. Their light-load figures carry the off slices' unsettled nodes: at tt, 27 C the
+two kinds of operating point differ by 0.7% in f3db and 4 dB in stopband. The cause is in the
+circuit, not the bench (read from avelo_gm_slice's schematic, not simulated node by node): with
+en low, each off slice's sink switches MWP and MWN open and its tail is off, so sp, sn and cs are
+held only by leakage, and fp, fn, ap and an only through cascodes near or below threshold. A disabled slice should pull
+those nodes to a rail (a small switch on en_b at each); that changes the slice tile, its array
+and extraction, and is pending (op_light_load_cold).
