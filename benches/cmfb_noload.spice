@@ -32,7 +32,7 @@ foreach level 1 0
   if $level eq 1
     optran 0 0 0 20n 10u 5u
   else
-    optran 1 1 1 20n 30u 20u
+    optran 1 1 0 20n 30u 20u
   end
   if $level eq 1
     set rng = fast
@@ -45,6 +45,13 @@ foreach level 1 0
   ac dec 40 10 1G
   let tv = -v(cmo_m)/v(cmi_m)
   set tvplot = $curplot
+  * a fresh circuit for the next ac (docs/failures/operating-point.md)
+  reset
+  if $level eq 1
+    optran 0 0 0 20n 10u 5u
+  else
+    optran 1 1 0 20n 30u 20u
+  end
   alter @vinj_m[acmag] = 0
   alter @iinj_m[acmag] = 1
   ac dec 40 10 1G
@@ -62,12 +69,26 @@ foreach level 1 0
   echo "pm_m_{$rng}_deg = $&pm_m"
   echo "ugf_m_{$rng}_hz = $&ugf_m"
   alter @iinj_m[acmag] = 0
+  * a fresh circuit for the next ac (docs/failures/operating-point.md)
+  reset
+  if $level eq 1
+    optran 0 0 0 20n 10u 5u
+  else
+    optran 1 1 0 20n 30u 20u
+  end
 
   * O PAIR
   alter @vinj_o[acmag] = 1
   ac dec 40 10 1G
   let tv = -v(cmo_o)/v(cmi_o)
   set tvplot = $curplot
+  * a fresh circuit for the next ac (docs/failures/operating-point.md)
+  reset
+  if $level eq 1
+    optran 0 0 0 20n 10u 5u
+  else
+    optran 1 1 0 20n 30u 20u
+  end
   alter @vinj_o[acmag] = 0
   alter @iinj_o[acmag] = 1
   ac dec 40 10 1G

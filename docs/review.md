@@ -2,13 +2,13 @@
 
 Each finding of the plan's design review (AVELO design review of the plan, DR-1 to DR-11) and of the
 second review (S-1 to S-3, kept with the first in docs/design_review.rst), with the bench, run or
-test that holds it and its status now. Figures are from the schematic; "tt run" means
+test that holds it and its status now. Figures are from the schematic unless a line names the extracted cell; "tt run" means
 `signoff sim signoff/avelo.toml BENCH --corner tt`, "corner runs" the same at slow and fast.
 
 | id | held by | status |
 |---|---|---|
 | DR-1 | integ_gm bench, own row integ_gm_sign; ac_fast gain_db | met: gm +19.1 to +20.3 uS over the tt points, +16.6 uS or more at slow; ac_fast gain -0.007 dB |
-| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | centred at tt: 0.941 MHz and 94 kHz (ac_fast, ac_slow, no mismatch); at slow 0.730 to 0.855 MHz and 72 to 84 kHz with mismatch; with mismatch over every point 0.730 to 1.262 MHz and 71.6 to 124.4 kHz |
+| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | met on the extracted cell in CI's run of 36c9b7a: 0.728 to 1.244 MHz and 71.1 to 122.9 kHz with mismatch over every point; centred at tt at 0.944 MHz and 92.7 kHz (no mismatch) |
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
 | DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
 | DR-5 | margin_fast (least Vds - Vdsat of the output stacks and tails, slice 1, under the THD drive), `make margins` on the schematic at every point | recorded in docs/runs.md: 0.058 V least, on the output integrator's PMOS source (slow, -40 C, 2.7 V); every stack stays in saturation |
@@ -16,7 +16,7 @@ test that holds it and its status now. Figures are from the schematic; "tt run" 
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for avelo_ctrl (pending) |
 | DR-8 | func (light-load, fast, light-load; every window judged) | met at tt: ripple 0.27, 0.74, 0.27 %; avelo_ctrl in the run waits for the controller (pending) |
 | DR-9 | model_f3db | not built yet (pending) |
-| DR-10 | cmfb_fast, cmfb_slow at every point | met: 63 degrees or more on O and 74 or more on M in fast range, 88 or more in light-load, at every point |
+| DR-10 | cmfb_fast, cmfb_slow at every point | met on the extracted cell in CI's run of 36c9b7a: fast range 88.1 deg or more on M and 88.6 or more on O; light-load gave no value at tt, -40 C, 3.6 V (a bench fault, docs/failures/operating-point.md), 89.8 deg there on the repaired bench, about 89.8 at the other points |
 | DR-11 | CI time | recorded in the README |
 | S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met at tt: gain -0.045 to -0.029 dB |
 | S-2 | ctrl_bench with dvdd-first and avdd-dropout sequences | not built yet (pending: avelo_ctrl_ready_bias_ok) |
@@ -30,7 +30,7 @@ the first circuit"):
 | R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); avelo_bias redrawn with its repairs (R-2, R-3), its unchanged part equal device for device; the generators and their test removed |
 | R-2 | f3db_fast, f3db_slow with their samples | built: repeated instances; at tt with 10 samples (schematic integrator, before the trim) the fast-range sigma went from 34.1 to 28.9 kHz at -40 C, 2.7 V, a weak sign with 10 samples |
 | R-3 | own rows bias_ok_share, bias_ok_avdd, bias_ok_fall_avdd, bias_ok_dropout, bias_ok_back (startup bench: 20 us ramp, zero-current release, 1 ms ramp and dropout of the reference alone) | built: an avdd supply-good detector (rppd divider against a long NMOS loaded by half the reference) is a third NOR input; bias_ok rises at avdd 2.42 to 2.56 V and falls at 2.30 to 2.41 V at the three corners' own points (probe runs before the trim); the 1 ms ramp runs avelo_bias alone (docs/failures/startup-slow-ramp-timestep.md) |
-| R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | built: output diode of 18 units with six current sources; unloaded O pair 64.9 deg or more in fast range at the three corners' own points (probe runs, schematic), loaded 84 deg; the sign-off run's figures are in the README |
+| R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | met on the extracted cell in CI's run of 36c9b7a: unloaded, fast range 88.1 deg or more on M and 78.1 or more on O, light-load 89.8 and 88.7 or more; loaded as DR-10; at the crossings 78.9 deg or more (docs/runs.md) |
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
-| R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell; neutralisation of the bridge is later work |
+| R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell, -38.4 to -39.0 dB and -41.7 to -45.1 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |
 | R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere: stack margins 0.058 to 0.119 V, under 0.1 V at every cold point (docs/runs.md); docs/failures/margins-r7.md says why (pending) |

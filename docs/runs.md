@@ -173,3 +173,16 @@ the bench's 5 us ramp and 25 us run). Least Vds - Vdsat over the last two period
 The 0.1 V aim holds at 125 C at tt and fast only; when cold, the output integrator's PMOS source
 at zn (o_psrc_zn) is 0.058 to 0.079 V from saturation, at slow and -40 C, 2.7 V the least. The
 note docs/failures/margins-r7.md says why it stands.
+
+## CI's run of commit 36c9b7a on a clean clone
+
+`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores: `signoff run
+signoff/avelo.toml` ended SIGNOFF FAIL after 93 minutes (spec 5336 s, faults 204 s); its table is
+the README's. The one failure off the pending list: cmfb_slow gave no value at tt, -40 C, 3.6 V,
+its later ac analyses about an unpowered operating point (docs/failures/operating-point.md). With
+the bench reading the circuit afresh before each ac, `signoff sim signoff/avelo.toml cmfb_slow
+--corner tt --at vdd=3.6 --at temp=-40,125 -j 2` gives 89.84 and 89.86 deg (M), 89.81 and 89.81 deg
+(O), and cmfb_noload at tt, -40 C, 3.6 V gives 88.2, 78.4, 89.9 and 88.8 deg. `signoff run
+signoff/avelo_integ.toml` on the same clone, run alone afterwards: SIGNOFF PASS (DRC, LVS, integ_gm,
+the layout fault). ac_slow with source stepping left out (`optran 1 1 0`) at tt, 3.6 V: 95.37 kHz
+at -40 C and 89.39 kHz at 125 C.

@@ -38,6 +38,13 @@ noise_slow, cmfb_slow and cmfb_noload's light-load half, after its `reset`) keep
 `optran 1 1 1 20n 30u 20u`, where gmin stepping reaches the point. The CM-loop figures are taken
 again with the new decks (docs/runs.md).
 
+**Met again in CI's run of that fix.** At -40 C in light-load, gmin stepping fails too, so
+cmfb_slow's first operating point came from a transient and its later three from gmin stepping
+about the unpowered state: at tt, -40 C, 3.6 V the O pair's loop gain came out of the wrong sign
+(pm_o_deg = -180, a failed row). cmfb_slow and cmfb_noload now `reset` the circuit before each of
+their later ac analyses and set their operating-point method again, so every ac starts from a
+freshly read circuit, whichever way its operating point is reached.
+
 **Still open.** In CI's run of this fix (the clean clone's `signoff run`), gmin stepping in
 light-load failed at -40 C for most mismatch samples (at tt 7 of 10 at 2.7 V and at 3.6 V; at
 slow and fast 5 to 8 of 10), and those ac_slow runs took the transient operating point instead,
@@ -48,3 +55,8 @@ en low, each off slice's sink switches MWP and MWN open and its tail is off, so 
 held only by leakage, and fp, fn, ap and an only through cascodes near or below threshold. A disabled slice should pull
 those nodes to a rail (a small switch on en_b at each); that changes the slice tile, its array
 and extraction, and is pending (op_light_load_cold).
+
+**Stepping that never helps.** In that run, source stepping failed all 42 times it was tried and
+true gmin stepping never ended an operating point (dynamic gmin stepping ended 158). The
+light-load benches now leave source stepping out (`optran 1 1 0 20n 30u 20u`), which saves its
+time wherever gmin stepping fails.
