@@ -127,6 +127,8 @@ every row. Still open, and listed in `signoff/pending` with reasons:
 - the planted faults of the model and the logic;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold, within 46 mV of the least supply at ss with fast passives, cold;
+- in light-load when cold, the off slices' floating nodes: gmin stepping misses the operating point and a transient one stands in, 0.7% off in f3db at tt;
+- the CI time, above its 30-minute aim;
 - the two stretch offset rows, unmet.
 
 Runs kept outside CI (power-up order, light-load noise, crossings, stack margins, the operating-point trials) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
