@@ -186,3 +186,7 @@ the bench reading the circuit afresh before each ac, `signoff sim signoff/avelo.
 signoff/avelo_integ.toml` on the same clone, run alone afterwards: SIGNOFF PASS (DRC, LVS, integ_gm,
 the layout fault). ac_slow with source stepping left out (`optran 1 1 0`) at tt, 3.6 V: 95.37 kHz
 at -40 C and 89.39 kHz at 125 C.
+The final decks (reset before each later ac, `optran 1 1 0` in light-load) at slow, -40 C, 2.7 V,
+`signoff sim signoff/avelo.toml cmfb_slow cmfb_noload --corner slow --at vdd=2.7 --at temp=-40`:
+cmfb_slow 89.86 deg (M) and 89.95 deg (O); cmfb_noload 88.35 and 78.71 deg in fast, 89.87 and
+88.93 deg in light-load.
