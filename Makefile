@@ -33,10 +33,10 @@ build/layout/avelo_integ.gds: layout/avelo_integ.py
 docs/avelo_integ_layout.png: layout/avelo_integ.py
 	AVELO_PNG=$@ $(KLAYOUT) -r layout/avelo_integ.py
 
-# SCHEMATIC PICTURE of the drawn avelo_cmfb (xschem, under a virtual display)
-docs/avelo_cmfb.png: cells/avelo_cmfb.sch
+# SCHEMATIC PICTURES of the drawn avelo_cmfb and avelo_gm_slice (xschem, under a virtual display)
+docs/avelo_cmfb.png docs/avelo_gm_slice.png: docs/%.png: cells/%.sch
 	cd cells && xvfb-run -a xschem --tcl 'set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem' \
-	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' avelo_cmfb.sch < /dev/null
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' $*.sch < /dev/null
 
 # TESTS
 test:

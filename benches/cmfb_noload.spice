@@ -26,32 +26,22 @@ set num_threads=1
 foreach level 1 0
   alterparam fast=$level
   reset
-  * operating point (docs/failures/operating-point.md): in fast, Newton, gmin and source stepping
-  * fail on the extracted cell, so every ac below makes its own from a 10 us transient on a 5 us
-  * supply ramp; in light-load, gmin stepping reaches it (a transient leaves the off slices unsettled)
-  if $level eq 1
-    optran 0 0 0 20n 10u 5u
-  else
-    optran 1 1 0 20n 30u 20u
-  end
+  * operating point (docs/failures/operating-point.md): Newton and gmin stepping fail on the
+  * extracted cell, so a transient from a supply ramp, 10 us from 5 us in fast and 30 us from 20 us
+  * in light-load, where the bias currents are a tenth. Every ac below makes its own the same way:
+  * after a transient op, ngspice would solve a later Newton op with the supplies at the ramp's start.
   if $level eq 1
     set rng = fast
+    optran 0 0 0 20n 10u 5u
   else
     set rng = slow
+    optran 0 0 0 20n 30u 20u
   end
-
   * M PAIR
   alter @vinj_m[acmag] = 1
   ac dec 40 10 1G
   let tv = -v(cmo_m)/v(cmi_m)
   set tvplot = $curplot
-  * a fresh circuit for the next ac (docs/failures/operating-point.md)
-  reset
-  if $level eq 1
-    optran 0 0 0 20n 10u 5u
-  else
-    optran 1 1 0 20n 30u 20u
-  end
   alter @vinj_m[acmag] = 0
   alter @iinj_m[acmag] = 1
   ac dec 40 10 1G
@@ -69,26 +59,11 @@ foreach level 1 0
   echo "pm_m_{$rng}_deg = $&pm_m"
   echo "ugf_m_{$rng}_hz = $&ugf_m"
   alter @iinj_m[acmag] = 0
-  * a fresh circuit for the next ac (docs/failures/operating-point.md)
-  reset
-  if $level eq 1
-    optran 0 0 0 20n 10u 5u
-  else
-    optran 1 1 0 20n 30u 20u
-  end
-
   * O PAIR
   alter @vinj_o[acmag] = 1
   ac dec 40 10 1G
   let tv = -v(cmo_o)/v(cmi_o)
   set tvplot = $curplot
-  * a fresh circuit for the next ac (docs/failures/operating-point.md)
-  reset
-  if $level eq 1
-    optran 0 0 0 20n 10u 5u
-  else
-    optran 1 1 0 20n 30u 20u
-  end
   alter @vinj_o[acmag] = 0
   alter @iinj_o[acmag] = 1
   ac dec 40 10 1G

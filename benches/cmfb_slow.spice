@@ -21,25 +21,21 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point in light-load: Newton, then gmin stepping, which reaches it except when cold;
-* then a 30 us transient from a 20 us ramp. Source stepping never reached it on the extracted
-* cell and is left out (docs/failures/operating-point.md)
-optran 1 1 0 20n 30u 20u
+* operating point in light-load: a 30 us transient from a 20 us supply ramp; Newton and gmin
+* stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
+* Every ac below makes its own the same way: after a transient op, ngspice would solve a later
+* Newton op with the supplies still at the ramp's start.
+optran 0 0 0 20n 30u 20u
 
 * M PAIR
 alter @vinj_m[acmag] = 1
 ac dec 40 100 100Meg
 let tv = -v(cmo_m)/v(cmi_m)
-set tvplot = $curplot
-* a fresh circuit for the next ac: after a transient op ngspice would solve its op with the supplies
-* still at the ramp's start (docs/failures/operating-point.md)
-reset
-optran 1 1 0 20n 30u 20u
 alter @vinj_m[acmag] = 0
 alter @iinj_m[acmag] = 1
 ac dec 40 100 100Meg
 let ti = i(vinj_m)/(1 - i(vinj_m))
-let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_deg = cph(loop)*180/pi
 meas ac ugf_m_hz when loop_mag=1 fall=1
@@ -51,25 +47,16 @@ if real(loop[0]) le 0
 end
 echo "pm_m_deg = $&pm_m"
 alter @iinj_m[acmag] = 0
-* a fresh circuit for the next ac: after a transient op ngspice would solve its op with the supplies
-* still at the ramp's start (docs/failures/operating-point.md)
-reset
-optran 1 1 0 20n 30u 20u
 
 * O PAIR
 alter @vinj_o[acmag] = 1
 ac dec 40 100 100Meg
 let tv = -v(cmo_o)/v(cmi_o)
-set tvplot = $curplot
-* a fresh circuit for the next ac: after a transient op ngspice would solve its op with the supplies
-* still at the ramp's start (docs/failures/operating-point.md)
-reset
-optran 1 1 0 20n 30u 20u
 alter @vinj_o[acmag] = 0
 alter @iinj_o[acmag] = 1
 ac dec 40 100 100Meg
 let ti = i(vinj_o)/(1 - i(vinj_o))
-let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_deg = cph(loop)*180/pi
 meas ac ugf_o_hz when loop_mag=1 fall=1

@@ -4,8 +4,8 @@
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
-* one window a segment after its settling (avelo.post): light-load 80 to 130 us, fast 140 to 145 us,
-* light-load 200 to 250 us; the run stops at 255 us
+* avelo.post opens one window in each range segment, after that range's settling time, one period
+* of its f0/5 long; each segment is long enough for its window, and the run ends 5 us after the last
 .param t_fast=135u t_light=150u
 
 * SUPPLIES AND RANGE

@@ -6,8 +6,8 @@ S {}
 E {}
 T {avelo_gm_slice: one tenth of avelo_gm. PMOS pair folded onto NMOS sinks, PMOS cascode sources.
 zp is on the n side, zn on the p side: I(zp) = -I(zn) = gm/2 (p - n).} -1900 -1080 0 0 0.4 0.4 {}
-T {Off (en low): tail and source gates pulled to avdd and cut from vpt/vps; sinks cut at their sources.
-Nodes settle where the cascodes cut off.} -1900 -980 0 0 0.25 0.25 {}
+T {Off (en low): tail and source gates pulled to avdd and cut from vpt/vps; sinks cut at their sources;
+the common source pulled to avdd. The cascodes' inner nodes settle where the cascodes cut off.} -1900 -980 0 0 0.25 0.25 {}
 T {SLICE ENABLE} -1800 -880 0 0 0.3 0.3 {}
 T {P SIDE} -700 -880 0 0 0.3 0.3 {}
 T {TAIL AND INPUT PAIR} -130 -880 0 0 0.3 0.3 {}
@@ -70,6 +70,18 @@ C {lab_pin.sym} -1080 -620 0 1 {name=l6 lab=gs}
 T {pass switch vps to
 source gates, no
 DC current} -1200 -600 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -860 -700 0 0 {name=MCSU l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -840 -800 -840 -730 {lab=avdd}
+N -840 -730 -840 -700 {lab=avdd}
+C {lab_pin.sym} -880 -700 0 0 {name=l35 lab=en}
+N -840 -670 -840 -620 {lab=cs}
+N -840 -620 -780 -620 {lab=cs}
+C {lab_pin.sym} -780 -620 0 1 {name=l36 lab=cs}
+T {off: pulls the common source,
+and through the pair fp and fn,
+to avdd: an off slice sits at a
+defined point; no current} -880 -600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -700 0 0 {name=MSP l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -400 -800 -400 -730 {lab=avdd}

@@ -131,7 +131,7 @@ def land(cell, x, y):
     """metal3 landing for a via3 from a lane above"""
     box(cell, MET[3], x - 0.1, y - 0.15, x + 0.1, y + 0.15)
 
-# SLICE TILE: avelo_gm_slice, 21 devices, P half left and N half right, mirrored
+# SLICE TILE: avelo_gm_slice, 22 devices, P half left and N half right, mirrored
 TW, TH = 43.0, 31.6
 XC = TW / 2
 Y_PTAP, Y_N1, Y_N2, Y_ISL, Y_P1, Y_P2, Y_NTAP = 0.4, 2.2, 6.9, 13.14, 17.3, 25.1, 29.4
@@ -184,11 +184,12 @@ def slice_tile(name, dummy=False):
     mgtu = place(t, "pmosHV", 1, 0.5, 1, 11.66, Y_P1, -1, ["gt", "avdd"], "en", dummy, bars={"gt": "hi", "avdd": "lo"})
     mgsu = place(t, "pmosHV", 1, 0.5, 1, 11.66, Y_P1, 1, ["gs", "avdd"], "en", dummy, bars={"gs": "hi", "avdd": "lo"})
     mgs = place(t, "pmosHV", 1, 0.5, 1, 13.64, Y_P1, 1, ["vps", "gs"], "en_b", dummy)
+    mcsu = place(t, "pmosHV", 1, 0.5, 1, 16.6, Y_P1, 1, ["avdd", "cs"], "en", dummy, bars={"cs": "hi", "avdd": "lo"})
     if dummy:
         # DUMMY: every device shorted, to avss (NMOS) or avdd (PMOS and the pair's well)
         for (k, s), v in d.items():
             stub(t, v.pin(v.nets[0]), {"MF1": C1, "MF2": C1, "MCC": C1, "MW": C2, "MC": C2, "MI": C3}.get(k, C5)[0])
-        for v in (mt, mgt, mgtu, mgsu, mgs):
+        for v in (mt, mgt, mgtu, mgsu, mgs, mcsu):
             stub(t, v.pin(v.nets[0]), C4[0])
         for y in (C1[0], C2[0], C3[0], C4[0], C5[0]):
             track(t, y, [X(-21), X(21)])
@@ -259,8 +260,10 @@ def slice_tile(name, dummy=False):
     wire(t, 2, mgs.pin("gs")[0], mgs.yhi, mgsu.pin("gs")[0], mgsu.yhi)
     track(t, C4[0], [stub(t, (X(-13.24), mgt.yhi), C4[0]), stub(t, mt.gpin(0), C4[0])])           # gt
     track(t, C4[0], [stub(t, (X(13.24), mgs.yhi), C4[0]), X(0)])                                 # gs
-    track(t, C4[1], [x, stub(t, mgtu.pin("avdd"), C4[1]), stub(t, mgsu.pin("avdd"), C4[1]), X(-5)])
-    track(t, C4[2], [stub(t, mgtu.gpin(), C4[2]), stub(t, mgsu.gpin(), C4[2]), X(-0.62)])
+    track(t, C4[1], [x, stub(t, mgtu.pin("avdd"), C4[1]), stub(t, mgsu.pin("avdd"), C4[1]),
+                     stub(t, mcsu.pin("avdd"), C4[1]), X(-5)])
+    track(t, C4[2], [stub(t, mgtu.gpin(), C4[2]), stub(t, mgsu.gpin(), C4[2]), stub(t, mcsu.gpin(), C4[2]), X(-0.62)])
+    track(t, C4[4], [stub(t, mt.pin("cs"), C4[4]), stub(t, mcsu.pin("cs"), C4[4])])   # cs to its pull-up
     xb = stub(t, mgt.gpin(), C4[3], C4[4])
     track(t, C4[3], [xb, stub(t, mgs.gpin(), C4[3])])
     for v, net, y0, y1 in ((mgt, "vpt", C4[5], C4[6]), (mgs, "vps", C4[7], C4[8])):

@@ -108,7 +108,7 @@ never succeeded, and the longest runs are listed first in signoff/avelo.toml.
 
 ## Layout
 
-The integrator cell avelo_integ (two avelo_gm and their avelo_cmfb, 493 devices) is drawn by one
+The integrator cell avelo_integ (two avelo_gm and their avelo_cmfb, 513 devices) is drawn by one
 KLayout script and placed twice in avelo_core; every row of `signoff/avelo.toml` simulates its
 extracted netlist (C only) in both instances. It measures 516.3 x 86.7 um (44,760 um2), is clean
 in the kit's DRC deck and matches its schematic in LVS (Magic and netgen), from
@@ -119,15 +119,15 @@ in the kit's DRC deck and matches its schematic in LVS (Magic and netgen), from
 ## Status
 
 Every binding row that has a bench is simulated with the extracted integrator cell; the cutoff
-was re-centred on it at tt (0.944 MHz and 92.7 kHz, `signoff sim signoff/avelo.toml ac_fast ac_slow
---corner tt --samples 0`). The crossings of the specification's ranges (`make crossings`) meet
+was re-centred on it at tt, and with the off slices' common-source pull-up it is 0.944 MHz and
+92.3 kHz there (`signoff sim signoff/avelo.toml ac_fast ac_slow --corner tt --samples 0`,
+extracted). The crossings of the specification's ranges (`make crossings`) meet
 every row. Still open, and listed in `signoff/pending` with reasons:
 
 - the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
 - the planted faults of the model and the logic;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold, within 46 mV of the least supply at ss with fast passives, cold;
-- in light-load when cold, the off slices' floating nodes: gmin stepping misses the operating point and a transient one stands in, 0.7% off in f3db at tt;
 - the CI time, above its 30-minute aim;
 - the two stretch offset rows, unmet.
 

@@ -36,7 +36,7 @@ a 0.5 um pitch; see the failure note avelo_integ lane coupling.
 | figure | value |
 |---|---|
 | DRC (kit's KLayout deck) | 0 violations |
-| LVS (Magic, netgen) | match: 493 devices, 18 ports; the 84 dummy devices dropped as shorted |
+| LVS (Magic, netgen) | match: 513 devices, 18 ports; the 88 dummy devices dropped as shorted |
 | size | 516.3 x 86.7 um, 44,760 um2 |
 | wiring capacitance, all nets (avelo_integ.wiring_fF) | 5562 fF |
 

@@ -8,7 +8,7 @@ test that holds it and its status now. Figures are from the schematic unless a l
 | id | held by | status |
 |---|---|---|
 | DR-1 | integ_gm bench, own row integ_gm_sign; ac_fast gain_db | met: gm +19.1 to +20.3 uS over the tt points, +16.6 uS or more at slow; ac_fast gain -0.007 dB |
-| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | met on the extracted cell in CI's run of 36c9b7a: 0.728 to 1.244 MHz and 71.1 to 122.9 kHz with mismatch over every point; centred at tt at 0.944 MHz and 92.7 kHz (no mismatch) |
+| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | met on the extracted cell in CI's run of 36c9b7a: 0.728 to 1.244 MHz and 71.1 to 122.9 kHz with mismatch over every point; centred at tt at 0.944 MHz and 92.7 kHz (no mismatch); 0.944 MHz and 92.3 kHz since the off slices' common source is pulled to avdd (`signoff sim signoff/avelo.toml ac_fast ac_slow --corner tt --samples 0`, extracted) |
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
 | DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
 | DR-5 | margin_fast (least Vds - Vdsat of the output stacks and tails, slice 1, under the THD drive), `make margins` on the schematic at every point | recorded in docs/runs.md: 0.058 V least, on the output integrator's PMOS source (slow, -40 C, 2.7 V); every stack stays in saturation |

@@ -45,18 +45,43 @@ about the unpowered state: at tt, -40 C, 3.6 V the O pair's loop gain came out o
 their later ac analyses and set their operating-point method again, so every ac starts from a
 freshly read circuit, whichever way its operating point is reached.
 
-**Still open.** In CI's run of this fix (the clean clone's `signoff run`), gmin stepping in
-light-load failed at -40 C for most mismatch samples (at tt 7 of 10 at 2.7 V and at 3.6 V; at
-slow and fast 5 to 8 of 10), and those ac_slow runs took the transient operating point instead,
-about 200 s each. Their light-load figures carry the off slices' unsettled nodes: at tt, 27 C the
-two kinds of operating point differ by 0.7% in f3db and 4 dB in stopband. The cause is in the
-circuit, not the bench (read from avelo_gm_slice's schematic, not simulated node by node): with
-en low, each off slice's sink switches MWP and MWN open and its tail is off, so sp, sn and cs are
-held only by leakage, and fp, fn, ap and an only through cascodes near or below threshold. A disabled slice should pull
-those nodes to a rail (a small switch on en_b at each); that changes the slice tile, its array
-and extraction, and is pending (op_light_load_cold).
+**Met again in CI's run of that fix, at -40 C.** In light-load gmin stepping failed at -40 C for most
+mismatch samples (at tt 7 of 10 at 2.7 V and at 3.6 V; at slow and fast 5 to 8 of 10), and those
+ac_slow runs took the transient operating point instead, about 200 s each. The two kinds of
+operating point did not agree: at tt, 27 C, 92.68 kHz and -40.9 dB (gmin stepping) against
+93.29 kHz and -45.0 dB (transient).
+
+**Cause.** With en low, each off slice's sink switches MWP and MWN are open and its tail is off, so
+nothing but leakage held the input pair's common source cs, and through the pair fp and fn. Probe
+runs on the schematic at tt, -40 C, 2.7 V (the ac_slow deck with its nine off slices taken out of
+avelo_gm) showed it: without them gmin stepping reaches the operating point in 4 s. With them, a
+60 us transient left cs at 1.22 V, fp at 0.46 V and sp at 0.32 V, set by subthreshold currents.
+The same deck's transient operating point gave 101.7 kHz; pull-ups added by hand to the off
+slices gave 100.85 kHz. That figure was the same to 0.01% whichever nodes were pulled, as long
+as cs was one of them:
+- cs alone;
+- cs and ap, an;
+- cs, sp, sn, ap and an;
+- fp, fn, sp, sn, ap and an.
+
+**Fix.** One PMOS switch in each slice, MCSU (1u/0.5u, gate en), pulls cs to avdd while the slice
+is off. The input pair then holds fp and fn at avdd too, with no current anywhere: the tail is
+off, and the fold cascodes MCP and MCN are cut off, with their gate vbnc below zn (0.95 V against 1.01 V at tt, -40 C, 2.7 V). An off slice now
+sits at one defined point.
+
+Gmin stepping still fails in light-load, now at every temperature, so every light-load bench
+takes its operating point from a 30 us transient on a 20 us supply ramp (`optran 0 0 0 20n 30u
+20u`), as fast range does from 10 us, and every ac makes its own. A 60 us transient from a 40 us
+ramp gives the same f3db to 0.001% (schematic, tt, 27 C: 99.244 against 99.243 kHz). 15 us gives
+0.02% more, and 10 us 0.04% less. The cell was redrawn with the switch in the slice tile, beside
+MGS (DRC clean; LVS match, 513 devices).
+
+Extracted, `signoff sim signoff/avelo.toml ac_slow --corner tt --samples 0`: 92.27 kHz and
+-44.0 dB at 27 C, 3.3 V. With `--at vdd=2.7,3.6 --at temp=-40,125`: 93.78 and 94.30 kHz cold
+(2.7 and 3.6 V), 89.19 and 89.58 kHz hot. Stopband -43.6 to -44.7 dB. Each run took 73 to 83 s,
+cold or hot; a cold run used to take about 200 s.
 
 **Stepping that never helps.** In that run, source stepping failed all 42 times it was tried and
 true gmin stepping never ended an operating point (dynamic gmin stepping ended 158). The
-light-load benches now leave source stepping out (`optran 1 1 0 20n 30u 20u`), which saves its
-time wherever gmin stepping fails.
+light-load benches then left source stepping out (`optran 1 1 0 20n 30u 20u`); since the fix
+above they use no stepping at all.
