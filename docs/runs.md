@@ -190,3 +190,18 @@ The final decks (reset before each later ac, `optran 1 1 0` in light-load) at sl
 `signoff sim signoff/avelo.toml cmfb_slow cmfb_noload --corner slow --at vdd=2.7 --at temp=-40`:
 cmfb_slow 89.86 deg (M) and 89.95 deg (O); cmfb_noload 88.35 and 78.71 deg in fast, 89.87 and
 88.93 deg in light-load.
+
+## The off slices' common-source pull-up (extracted cell)
+
+With MCSU in every slice and every light-load bench on a 30 us transient operating point
+(docs/failures/operating-point.md), at tt, each bench at the row's four points, extracted:
+
+| bench | command | figures |
+|---|---|---|
+| ac_slow | `signoff sim signoff/avelo.toml ac_slow --corner tt --samples 0 [--at vdd=2.7,3.6 --at temp=-40,125] -j 4` | 92.27 kHz and -44.0 dB at 27 C, 3.3 V; 93.78 / 94.30 kHz at -40 C (2.7 / 3.6 V), 89.19 / 89.58 kHz at 125 C; stopband -43.6 to -44.7 dB; 73 to 83 s a run |
+| ac_fast | `signoff sim signoff/avelo.toml ac_fast --corner tt --samples 0` | 0.9440 MHz, stopband -39.2 dB |
+| cmfb_slow | `signoff sim signoff/avelo.toml cmfb_slow --corner tt -j 4` | M 89.85 to 89.86 deg, O 89.80 to 90.02 deg; 316 to 343 s a run |
+| cmfb_noload | `signoff sim signoff/avelo.toml cmfb_noload --corner tt -j 3` | fast M 88.21 to 88.24, O 78.77 to 80.03 deg; light-load M 89.85 to 89.86, O 88.92 to 89.16 deg; 483 to 579 s a run |
+| func | `signoff sim signoff/avelo.toml func --corner tt` | ripple 0.61 to 0.65%, gain -0.021 to +0.012 dB; 884 s |
+
+The mismatch samples and the slow and fast corners ran first in the whole CI run below.
