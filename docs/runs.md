@@ -204,4 +204,5 @@ With MCSU in every slice and every light-load bench on a 30 us transient operati
 | cmfb_noload | `signoff sim signoff/avelo.toml cmfb_noload --corner tt -j 3` | fast M 88.21 to 88.24, O 78.77 to 80.03 deg; light-load M 89.85 to 89.86, O 88.92 to 89.16 deg; 483 to 579 s a run |
 | func | `signoff sim signoff/avelo.toml func --corner tt` | ripple 0.61 to 0.65%, gain -0.021 to +0.012 dB; 884 s |
 
-The mismatch samples and the slow and fast corners ran first in the whole CI run below.
+ac_slow with its mismatch samples at tt (`signoff sim signoff/avelo.toml ac_slow --corner tt -j 4`,
+40 runs, extracted): 87.5 to 98.2 kHz, every operating point reached.
