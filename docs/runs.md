@@ -206,3 +206,7 @@ With MCSU in every slice and every light-load bench on a 30 us transient operati
 
 ac_slow with its mismatch samples at tt (`signoff sim signoff/avelo.toml ac_slow --corner tt -j 4`,
 40 runs, extracted): 87.5 to 98.2 kHz, every operating point reached.
+cmfb_noload and cmfb_slow at slow and fast (`signoff sim signoff/avelo.toml cmfb_noload cmfb_slow
+--corner slow,fast -j 5`, 16 runs, extracted): cmfb_slow M 89.83 to 89.88 deg, O 89.79 to
+90.02 deg; cmfb_noload fast M 88.07 to 88.35, O 78.51 to 80.27 deg, light-load M 89.83 to 89.88,
+O 88.91 to 89.18 deg.
