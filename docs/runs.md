@@ -210,3 +210,5 @@ cmfb_noload and cmfb_slow at slow and fast (`signoff sim signoff/avelo.toml cmfb
 --corner slow,fast -j 5`, 16 runs, extracted): cmfb_slow M 89.83 to 89.88 deg, O 89.79 to
 90.02 deg; cmfb_noload fast M 88.07 to 88.35, O 78.51 to 80.27 deg, light-load M 89.83 to 89.88,
 O 88.91 to 89.18 deg.
+ac_slow with its mismatch samples at slow and fast (`signoff sim signoff/avelo.toml ac_slow
+--corner slow,fast -j 5`, 80 runs, extracted): 73.3 to 118.6 kHz, every operating point reached.
