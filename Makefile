@@ -5,7 +5,7 @@ CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins
+.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good
 
 all: netlists
 
@@ -63,6 +63,12 @@ crossings: netlists layout
 		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners > build/crossings/corners.txt 2>&1; status=$$?; cat build/crossings/corners.txt; exit $$status
 	signoff sim $(CROSSINGS) $(JOBS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
 		--out build/crossings/source_cm > build/crossings/source_cm.txt 2>&1; status=$$?; cat build/crossings/source_cm.txt; exit $$status
+
+# the avdd supply-good detector's static thresholds over the whole cube of corners
+supply-good: netlists
+	@mkdir -p build/supply_good
+	signoff sim sweeps/supply_good.toml $(JOBS) supply_good --samples 0 --out build/supply_good/run \
+		> build/supply_good/supply_good.txt 2>&1; status=$$?; cat build/supply_good/supply_good.txt; exit $$status
 
 # stack margins need the devices' own probes, so they run on the schematic
 margins: netlists
