@@ -82,7 +82,7 @@ The cutoff's worst margins in that run, with mismatch: fast range 0.730 MHz (12%
 | outp, outn | out | avdd | differential output into the ADC's 2 pF per side; the outputs are the integrator nodes (about 1/gm: 51 kohm fast, 510 kohm light-load), so the ADC's sampling capacitor must stay connected or track without being reset between samples (a reset each sample costs gain in proportion to fs C/gm; see `docs/runs.md`, ADC with a resetting sampling capacitor) |
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
-| bias_ok | out | dvdd | high once avdd is above about 2.4 V (falls below about 2.3 V) and the reference current is above half its final value |
+| bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (`make supply-good`, schematic) |
 
 ## Use
 
@@ -95,6 +95,7 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make table` | copies the last sign-off run's table into the Results section above |
 | `make layout` | draws the integrator cell avelo_integ with IHP's PCells into build/layout/avelo_integ.gds (KLayout) |
 | `make crossings` | runs once, outside CI, each block's shortest bench at the crossings of the specification's ranges (`sweeps/crossings.toml`; results in `docs/runs.md`) |
+| `make supply-good` | runs, outside CI, the avdd supply-good detector's static thresholds over the whole cube of process, passives and temperature (`sweeps/supply_good.toml`; results in `docs/runs.md`) |
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On a clean clone
@@ -127,7 +128,7 @@ every row. Still open, and listed in `signoff/pending` with reasons:
 - the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
 - the planted faults of the model and the logic;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
-- the avdd supply-good threshold, within 46 mV of the least supply at ss with fast passives, cold;
+- the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
 - the CI time, above its 30-minute aim;
 - the two stretch offset rows, unmet.
 
@@ -143,6 +144,6 @@ Runs kept outside CI (power-up order, light-load noise, crossings, stack margins
 | `benches/` | one ngspice deck for each bench that the specification's rows name |
 | `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `sweeps/` | the configuration of the crossings run, kept outside `signoff/` so that CI does not run it |
+| `sweeps/` | the configurations of the crossings and supply-good runs, kept outside `signoff/` so that CI does not run them |
 | `tests/` | tests of the spectrum measurement; `tests/faults/` holds the planted faults' patches |
 | `docs/` | the design review and its table, the layout, recorded runs, design failures, schematic pictures |

@@ -29,7 +29,7 @@ the first circuit"):
 |---|---|---|
 | R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); avelo_bias redrawn with its repairs (R-2, R-3), its unchanged part equal device for device; the generators and their test removed |
 | R-2 | f3db_fast, f3db_slow with their samples | built: repeated instances; at tt with 10 samples (schematic integrator, before the trim) the fast-range sigma went from 34.1 to 28.9 kHz at -40 C, 2.7 V, a weak sign with 10 samples |
-| R-3 | own rows bias_ok_share, bias_ok_avdd, bias_ok_fall_avdd, bias_ok_dropout, bias_ok_back (startup bench: 20 us ramp, zero-current release, 1 ms ramp and dropout of the reference alone) | built: an avdd supply-good detector (rppd divider against a long NMOS loaded by half the reference) is a third NOR input; bias_ok rises at avdd 2.42 to 2.56 V and falls at 2.30 to 2.41 V at the three corners' own points (probe runs before the trim); the 1 ms ramp runs avelo_bias alone (docs/failures/startup-slow-ramp-timestep.md) |
+| R-3 | own rows bias_ok_share, bias_ok_avdd, bias_ok_fall_avdd, bias_ok_dropout, bias_ok_back (startup bench: 20 us ramp, zero-current release, 1 ms ramp and dropout of the reference alone) | built: an avdd supply-good detector (rppd divider against a long NMOS loaded by half the reference) is a third NOR input; bias_ok rises at avdd 2.42 to 2.56 V and falls at 2.30 to 2.41 V at the three corners' own points (probe runs before the trim); the 1 ms ramp runs avelo_bias alone (docs/failures/startup-slow-ramp-timestep.md); over the whole cube of process, passives and temperature (`make supply-good`) the static rise spans 2.21 to 2.94 V, outside the rows' window at two points that are neither corners nor crossings run; open (pending crossing_bias_ok_threshold, docs/failures/avelo_bias-supply-good-spread.md) |
 | R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | met on the extracted cell in CI's run of 36c9b7a: unloaded, fast range 88.1 deg or more on M and 78.1 or more on O, light-load 89.8 and 88.7 or more; loaded as DR-10; at the crossings 78.9 deg or more (docs/runs.md) |
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
 | R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell, -38.4 to -39.0 dB and -41.7 to -45.1 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |

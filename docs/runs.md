@@ -107,7 +107,7 @@ supply-good detector's static threshold (the 1 ms ramp) is 2.654 V, 46 mV under 
 and on the 20 us ramp bias_ok rises only after avdd has reached its full 2.7 V (the row's
 greatest). A mismatch draw or a supply a little under 2.7 V there could leave bias_ok low. The
 threshold's spread over the crossings (2.33 to 2.65 V static) nearly fills the window from
-2.25 V to 2.7 V; a threshold that tracks less with MOS and resistor corners is needed (pending:
+2.25 V to 2.7 V; over the whole cube it leaves the window (next section; pending:
 crossing_bias_ok_threshold).
 
 The source's common mode 50 mV below and above vcm, at tt with five mismatch samples each
@@ -121,6 +121,38 @@ The source's common mode 50 mV below and above vcm, at tt with five mismatch sam
 THD meets its row with 18 dB to spare. The offset is the stretch row's figure (5 mV sigma), missed
 here as at src_cm = 0; five samples give a rough sigma, and its spread barely moves with the
 source's common mode. The whole crossings run took 2564 s on 4 cores.
+
+## Supply-good thresholds over the whole cube
+
+`make supply-good JOBS="-j 2"` (sweeps/supply_good.toml, benches/supply_good.spice) at commit
+9276091: avelo_bias alone on its schematic, the blocks' bias diodes as loads, avdd swept from 1.6 to 3.0 V and back at 0.7 V/ms, dvdd up throughout, no mismatch. Static
+rise and fall of bias_ok, and a lone MUV device (0.5/8) at a fixed 0.5 uA for reference:
+
+| point | rise (V) | fall (V) | MUV at 0.5 uA (V) |
+|---|---|---|---|
+| ss bcs -40 C | 2.652 | 2.587 | 1.102 |
+| ss bcs 125 C | **2.939** | 2.888 | 1.058 |
+| ss wcs -40 C (the slow corner's MOS, passives, temperature) | 2.494 | 2.430 | 1.102 |
+| ss wcs 125 C | 2.661 | 2.609 | 1.058 |
+| ff bcs -40 C | 2.348 | 2.290 | 0.990 |
+| ff bcs 125 C (the fast corner's) | 2.577 | 2.535 | 0.944 |
+| ff wcs -40 C | **2.206** | **2.148** | 0.990 |
+| ff wcs 125 C | 2.328 | 2.285 | 0.944 |
+| tt -40 C | 2.420 | 2.358 | 1.047 |
+| tt 27 C | 2.476 | 2.420 | 1.028 |
+| tt 125 C | 2.614 | 2.567 | 1.002 |
+| tt wcs 27 C | 2.391 | 2.335 | 1.028 |
+| tt bcs 27 C | 2.579 | 2.523 | 1.028 |
+
+Two points lie outside the bias_ok rows' window (2.25 to 2.7 V): at ss, bcs, 125 C the detector
+rises above the least supply, and at ff, wcs, -40 C it rises and falls under 2.25 V. Neither is a
+corner of signoff/avelo.toml nor one of the crossings above. Two trials with a wider MUV (1/8 and
+1.5/8, the divider re-centred; netlists edited for the trial, not committed) narrowed the span of
+the rise from 0.733 V to 0.567 and 0.552 V but moved the least rise to 2.121 V and the fast
+corner's fall to 2.269 V. MUV's own gate voltage at a fixed current spreads 15% over process and
+temperature, more than the window allows; docs/failures/avelo_bias-supply-good-spread.md gives
+the trials and why the kept design stays (pending: crossing_bias_ok_threshold). The run took 34 s
+on 2 cores while a CI run shared the machine.
 
 ## Slow corner on the extracted cell
 
