@@ -223,6 +223,30 @@ The final decks (reset before each later ac, `optran 1 1 0` in light-load) at sl
 cmfb_slow 89.86 deg (M) and 89.95 deg (O); cmfb_noload 88.35 and 78.71 deg in fast, 89.87 and
 88.93 deg in light-load.
 
+## CI's run of commit 4061705 on a clean clone
+
+`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores and nothing else running:
+6458 s in all. `signoff run signoff/avelo.toml` ended SIGNOFF OPEN (spec 5989 s, 24 of 30 items,
+the six open being the model's and the range controller's rows, which have no bench yet; faults
+402 s), and `signoff run signoff/avelo_integ.toml` ended SIGNOFF PASS (DRC, LVS, integ_gm, the
+layout fault). Its table is the README's. Every binding row with a bench is met on the extracted
+cell; the least margins are ac_fast's 745.7 kHz and ac_slow's 73.3 kHz (slow, 125 C, 2.7 V, one
+mismatch sample each), noise_fast's 229.1 uV (fast, 125 C, 2.7 V) and THD -56.2 dB (slow, -40 C,
+2.7 V).
+
+Stretch rows: thd_fast_stretch met; offset_slow_sigma missed, 16.48 mV over 30 samples;
+offset_fast_sigma not measured, since sample 25 at tt stopped on 'timestep too small' at the range
+pin's node 2.69 us into the supply ramp. The other 29 samples' vos_mv, read from their run.log,
+give a sigma of 5.40 mV (own arithmetic on signoff's run folders, not a signoff figure).
+
+Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds):
+ac_slow 11,213 (120 runs), cmfb_noload 8,015 (12), ac_fast 7,138 (120), cmfb_slow 5,237 (12),
+func 3,484 (3, about 1,160 s each), cmfb_fast 2,708, thd_fast 2,131, offset_fast 2,097,
+offset_slow 1,677, startup 949, noise_fast 679, integ_gm 371, idd_fast 71; about 45,800 in all,
+so the spec check ran close to the 8 cores' bound (5,720 s). The light-load benches' 30 us
+transient operating point (since 4611f0c) and the fault's rerun (402 s against 204 s) make it
+longer than the run of 36c9b7a.
+
 ## The off slices' common-source pull-up (extracted cell)
 
 With MCSU in every slice and every light-load bench on a 30 us transient operating point
