@@ -8,17 +8,17 @@ test that holds it and its status now. Figures are from the schematic unless a l
 | id | held by | status |
 |---|---|---|
 | DR-1 | integ_gm bench, own row integ_gm_sign; ac_fast gain_db | met: gm +19.1 to +20.3 uS over the tt points, +16.6 uS or more at slow; ac_fast gain -0.007 dB |
-| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | met on the extracted cell in CI's run of 36c9b7a: 0.728 to 1.244 MHz and 71.1 to 122.9 kHz with mismatch over every point; centred at tt at 0.944 MHz and 92.7 kHz (no mismatch); 0.944 MHz and 92.3 kHz since the off slices' common source is pulled to avdd (`signoff sim signoff/avelo.toml ac_fast ac_slow --corner tt --samples 0`, extracted) |
-| DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); offset sigma 5.6 mV fast and 11.8 mV light-load at tt, above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
-| DR-4 | thd_fast at every point; idd_fast | met: THD -62.7 dB or better at tt points, -55.4 dB at slow, cold, 2.7 V; idd 77.1 uA at tt |
+| DR-2 | f3db_fast, f3db_slow, 10 samples at every point | met on the extracted cell in CI's run of 4061705: 0.746 to 1.220 MHz and 73.3 to 118.6 kHz with mismatch over every point; centred at tt at 0.944 MHz and 92.3 kHz with the off slices' common source pulled to avdd (`signoff sim signoff/avelo.toml ac_fast ac_slow --corner tt --samples 0`, extracted) |
+| DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); in CI's run of 4061705 (extracted) the light-load offset sigma is 16.5 mV at tt over 30 samples and the fast one was not measured (one sample stopped on 'timestep too small'; the other 29 give 5.40 mV), both above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
+| DR-4 | thd_fast at every point; idd_fast | met on the extracted cell in CI's run of 4061705: THD -56.2 dB at worst (slow, -40 C, 2.7 V), -76.7 dB at best; idd 94.7 uA at tt |
 | DR-5 | margin_fast (least Vds - Vdsat of the output stacks and tails, slice 1, under the THD drive), `make margins` on the schematic at every point | recorded in docs/runs.md: 0.058 V least, on the output integrator's PMOS source (slow, -40 C, 2.7 V); every stack stays in saturation |
 | DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); the faults are not built yet (pending) |
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for avelo_ctrl (pending) |
-| DR-8 | func (light-load, fast, light-load; every window judged) | met at tt: ripple 0.27, 0.74, 0.27 %; avelo_ctrl in the run waits for the controller (pending) |
+| DR-8 | func (light-load, fast, light-load; every window judged) | met on the extracted cell in CI's run of 4061705: ripple 0.61 to 0.65 % at tt, 0.81 % at worst over the corners; avelo_ctrl in the run waits for the controller (pending) |
 | DR-9 | model_f3db | not built yet (pending) |
-| DR-10 | cmfb_fast, cmfb_slow at every point | met on the extracted cell in CI's run of 36c9b7a: fast range 88.1 deg or more on M and 88.6 or more on O; light-load gave no value at tt, -40 C, 3.6 V (a bench fault, docs/failures/operating-point.md), 89.8 deg there on the repaired bench, about 89.8 at the other points |
+| DR-10 | cmfb_fast, cmfb_slow at every point | met on the extracted cell in CI's run of 4061705: fast range 88.1 deg or more on M and 88.7 or more on O; light-load 89.8 deg or more on both |
 | DR-11 | CI time | recorded in the README |
-| S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met at tt: gain -0.045 to -0.029 dB |
+| S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met on the extracted cell in CI's run of 4061705: gain -0.021 to +0.012 dB at tt, -0.060 to +0.044 dB over the corners |
 | S-2 | ctrl_bench with dvdd-first and avdd-dropout sequences | not built yet (pending: avelo_ctrl_ready_bias_ok) |
 | S-3 | clk frequency range stated, ctrl_bench at both ends | not built yet (pending: avelo_ctrl_clock_range) |
 
@@ -30,7 +30,7 @@ the first circuit"):
 | R-1 | the netlists written from the redrawn schematics, compared with the old ones after sorting | avelo_gm, avelo_gm_slice, avelo_cbias and avelo_ls redrawn with wires, netlists equal line for line; avelo_cmfb redrawn with its new devices (the old 33 devices unchanged); avelo_bias redrawn with its repairs (R-2, R-3), its unchanged part equal device for device; the generators and their test removed |
 | R-2 | f3db_fast, f3db_slow with their samples | built: repeated instances; at tt with 10 samples (schematic integrator, before the trim) the fast-range sigma went from 34.1 to 28.9 kHz at -40 C, 2.7 V, a weak sign with 10 samples |
 | R-3 | own rows bias_ok_share, bias_ok_avdd, bias_ok_fall_avdd, bias_ok_dropout, bias_ok_back (startup bench: 20 us ramp, zero-current release, 1 ms ramp and dropout of the reference alone) | built: an avdd supply-good detector (rppd divider against a long NMOS loaded by half the reference) is a third NOR input; bias_ok rises at avdd 2.42 to 2.56 V and falls at 2.30 to 2.41 V at the three corners' own points (probe runs before the trim); the 1 ms ramp runs avelo_bias alone (docs/failures/startup-slow-ramp-timestep.md); over the whole cube of process, passives and temperature (`make supply-good`) the static rise spans 2.21 to 2.94 V, outside the rows' window at two points that are neither corners nor crossings run; open (pending crossing_bias_ok_threshold, docs/failures/avelo_bias-supply-good-spread.md) |
-| R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | met on the extracted cell in CI's run of 36c9b7a: unloaded, fast range 88.1 deg or more on M and 78.1 or more on O, light-load 89.8 and 88.7 or more; loaded as DR-10; at the crossings 78.9 deg or more (docs/runs.md) |
-| R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run's fast-range figures recorded, light-load recorded when its run ends |
-| R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -38.6 dB fast and -40.9 dB light-load at tt with the extracted cell, -38.4 to -39.0 dB and -41.7 to -45.1 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |
+| R-4 | own rows cmfb_noload_pm_* (both pairs, both ranges, every point); cmfb_pm_* | met on the extracted cell in CI's run of 4061705: unloaded, fast range 88.1 deg or more on M and 78.5 or more on O, light-load 89.8 and 88.9 or more; loaded as DR-10; at the crossings 79.3 deg or more (docs/runs.md) |
+| R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run recorded in docs/runs.md for both ranges at 250 kS/s and 1 MS/s (-0.15 and -0.27 dB fast, -0.43 and -0.95 dB light-load); the 4 MS/s runs did not finish within the bench's time limit and were not repeated |
+| R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -39.2 dB fast and -44.0 dB light-load at tt, 3.3 V, 27 C with the extracted cell and the off slices' pull-up, -39.0 to -39.7 dB and -40.6 to -47.8 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |
 | R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere: stack margins 0.058 to 0.119 V, under 0.1 V at every cold point (docs/runs.md); docs/failures/margins-r7.md says why (pending) |

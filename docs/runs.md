@@ -78,49 +78,52 @@ the startup row (20.1 us at most) and every bias_ok row.
 
 ## Crossings
 
-`make crossings JOBS="-j 4"` (sweeps/crossings.toml), on the extracted avelo_integ (C only) with
-the other blocks on their schematics, the benches of this tree's commit. Corners: MOS at one end
-with the passives at the other (ss with bcs at 2.7 V, -40 C; ff with wcs at 2.7 V, 125 C) and
-typical MOS with each end of the passives (3.3 V, 27 C), no mismatch (`--samples 0`).
+`make crossings JOBS="-j 8"` (sweeps/crossings.toml) at commit 4061705, with the off slices'
+common-source pull-up, on the extracted avelo_integ (C only) with the other blocks on their
+schematics. Corners: MOS at one end with the passives at the other (ss with bcs at 2.7 V, -40 C;
+ff with wcs at 2.7 V, 125 C) and typical MOS with each end of the passives (3.3 V, 27 C), no
+mismatch (`--samples 0`). It replaces the run made before the pull-up (4 cores), whose figures
+differed from these by at most 1.5 kHz in the light-load cutoff, 6.1 dB in the light-load stopband
+(higher now with bcs passives, lower with wcs) and 0.2 dB in THD.
 
 | Figure | ss_bcs | ff_wcs | tt_wcs | tt_bcs | Limit |
 |---|---|---|---|---|---|
-| f3db fast (MHz) | 1.159 | 0.764 | 0.790 | 1.143 | 0.65 to 1.35 |
-| f3db light-load (kHz) | 114.6 | 75.0 | 78.1 | 112.9 | 65 to 135 |
-| stopband fast, light-load (dB) | -39.0, -44.4 | -38.4, -41.7 | -38.5, -45.0 | -38.7, -45.1 | (R-6, no limit) |
+| f3db fast (MHz) | 1.159 | 0.764 | 0.790 | 1.142 | 0.65 to 1.35 |
+| f3db light-load (kHz) | 113.1 | 75.0 | 77.5 | 111.4 | 65 to 135 |
+| stopband fast, light-load (dB) | -39.7, -40.6 | -39.0, -47.8 | -39.1, -47.0 | -39.3, -40.9 | (R-6, no limit) |
 | integ_gm (uS) | 22.60 | 17.81 | 18.39 | 22.28 | above 0 |
-| CM loop, loaded, M and O (deg) | 88.2, 89.1 | 88.2, 88.8 | 88.3, 88.9 | 88.1, 88.9 | 50 |
-| CM loop, unloaded fast, M and O (deg) | 88.2, 78.9 | 88.2, 79.1 | 88.3, 79.1 | 88.1, 79.3 | 45 |
-| CM loop, unloaded light-load, M and O (deg) | 89.8, 89.0 | 89.9, 88.8 | 89.9, 88.8 | 89.8, 88.9 | 45 |
-| THD, fast (dB) | -68.5 | -64.9 | -60.0 | -71.7 | -45 |
-| start-up, worse start (us) | 20.04 | 15.58 | 20.49 | 16.01 | 50 |
-| avdd at bias_ok's rise, 20 us and 1 ms ramps (V) | 2.700, 2.654 | 2.390, 2.330 | 2.461, 2.371 | 2.640, 2.582 | 2.25 to 2.7 |
-| avdd at bias_ok's fall (V) | 2.557 | 2.255 | 2.292 | 2.485 | above 2.25 |
+| CM loop, loaded, M and O (deg) | 88.2, 89.2 | 88.2, 88.9 | 88.3, 88.9 | 88.1, 88.9 | 50 |
+| CM loop, unloaded fast, M and O (deg) | 88.2, 79.3 | 88.2, 79.5 | 88.3, 79.5 | 88.1, 79.7 | 45 |
+| CM loop, unloaded light-load, M and O (deg) | 89.8, 89.1 | 89.9, 89.1 | 89.9, 89.0 | 89.8, 89.0 | 45 |
+| THD, fast (dB) | -68.4 | -64.8 | -59.9 | -71.5 | -45 |
+| start-up, worse start (us) | 20.04 | 15.61 | 20.51 | 16.00 | 50 |
+| avdd at bias_ok's rise, 20 us and 1 ms ramps (V) | 2.700, 2.650 | 2.390, 2.330 | 2.461, 2.389 | 2.640, 2.561 | 2.25 to 2.7 |
+| avdd at bias_ok's fall (V) | 2.557 | 2.255 | 2.293 | 2.485 | above 2.25 |
 | bias_ok in the 1.5 V dropout (V) | 0.000 | 0.000 | 0.000 | 0.000 | at most 0.1 |
 
 power_order at the four crossings, dvdd first and avdd first, each supply 80 us before the
-other: before the second supply en and bias_ok stay at 0 V (within 1 uV); after it en is at avdd,
+other: before the second supply en and bias_ok stay within 23 uV of 0 V; after it en is at avdd,
 bias_ok at dvdd and outp at 0.989 to 1.004 V.
 
-Every figure meets its row; one only at its edge. At ss with bcs passives, -40 C, 2.7 V, the
-supply-good detector's static threshold (the 1 ms ramp) is 2.654 V, 46 mV under the least supply,
+Every figure meets its row; two only near their edge. At ss with bcs passives, -40 C, 2.7 V, the
+supply-good detector's static threshold (the 1 ms ramp) is 2.650 V, 50 mV under the least supply,
 and on the 20 us ramp bias_ok rises only after avdd has reached its full 2.7 V (the row's
-greatest). A mismatch draw or a supply a little under 2.7 V there could leave bias_ok low. The
-threshold's spread over the crossings (2.33 to 2.65 V static) nearly fills the window from
-2.25 V to 2.7 V; over the whole cube it leaves the window (next section; pending:
-crossing_bias_ok_threshold).
+greatest). A mismatch draw or a supply a little under 2.7 V there could leave bias_ok low. At ff
+with wcs passives, 125 C, bias_ok falls at 2.255 V, 5 mV above the row's 2.25 V. The threshold's
+spread over the crossings (2.33 to 2.65 V static) nearly fills the window from 2.25 V to 2.7 V;
+over the whole cube it leaves the window (next section; pending: crossing_bias_ok_threshold).
 
 The source's common mode 50 mV below and above vcm, at tt with five mismatch samples each
 (`signoff sim sweeps/crossings.toml thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05`):
 
 | src_cm | THD, five samples (dB) | output offset, five samples (mV) | offset sigma (mV) |
 |---|---|---|---|
-| -50 mV | -66.6 to -65.4 | -7.7 to 12.2 | 7.98 |
-| +50 mV | -65.8 to -63.4 | -8.6 to 12.0 | 8.03 |
+| -50 mV | -68.2 to -64.6 | -10.5 to 4.3 | 6.33 |
+| +50 mV | -66.1 to -63.0 | -11.7 to 4.2 | 6.45 |
 
 THD meets its row with 18 dB to spare. The offset is the stretch row's figure (5 mV sigma), missed
 here as at src_cm = 0; five samples give a rough sigma, and its spread barely moves with the
-source's common mode. The whole crossings run took 2564 s on 4 cores.
+source's common mode. The whole crossings run took 2345 s on 8 cores, the machine otherwise idle.
 
 ## Supply-good thresholds over the whole cube
 

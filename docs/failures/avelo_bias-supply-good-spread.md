@@ -1,7 +1,7 @@
 # avelo_bias: the supply-good threshold spreads wider than its window
 
 **Symptom.** The crossings (`make crossings`) met every bias_ok row, one at its edge: at ss with
-bcs passives, -40 C, 2.7 V the static rise is 2.654 V and on the 20 us ramp bias_ok rises only
+bcs passives, -40 C, 2.7 V the static rise is 2.654 V (2.650 V in the run with the off slices' pull-up) and on the 20 us ramp bias_ok rises only
 once avdd has reached its full 2.7 V. The whole cube of the specification's ranges
 (`make supply-good`: MOS ss and ff, passives bcs and wcs, -40 and 125 C, avelo_bias alone on its
 schematic, avdd swept up and down at 0.7 V/ms) shows two points outside the rows' window of
