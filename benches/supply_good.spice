@@ -30,22 +30,27 @@ meas tran muv_fixed_vgs_v avg v(dprobe)
 let okhi = v(bias_ok) gt (0.5*dvdd_v)
 let up = time lt 2m
 * rising: the last time bias_ok is low on the way up; falling: the first time it is low on the way
-* down; a detector that never switches prints no figure, so the run fails
+* down; a detector that never switches, or is high from the sweep's start, ends ngspice with exit
+* code 1, which fails the run
 let t_up = vecmax(time * (1 - okhi) * up)
 let t_dn = vecmin(time + okhi + up)
 if t_up ge 1.999m
   echo "bias_ok never rose on the way up"
-else
-  meas tran rise_avdd_v find v(avdd) at=$&t_up
-  echo "rise_avdd_v = $&rise_avdd_v"
-  if t_dn ge 1
-    echo "bias_ok never fell on the way down"
-  else
-    meas tran fall_avdd_v find v(avdd) at=$&t_dn
-    let hysteresis_mv = 1000*(rise_avdd_v - fall_avdd_v)
-    echo "fall_avdd_v = $&fall_avdd_v"
-    echo "hysteresis_mv = $&hysteresis_mv"
-  end
+  quit 1
 end
+if t_up le 0
+  echo "bias_ok high from the sweep's start at 1.6 V"
+  quit 1
+end
+meas tran rise_avdd_v find v(avdd) at=$&t_up
+echo "rise_avdd_v = $&rise_avdd_v"
+if t_dn ge 1
+  echo "bias_ok never fell on the way down"
+  quit 1
+end
+meas tran fall_avdd_v find v(avdd) at=$&t_dn
+let hysteresis_mv = 1000*(rise_avdd_v - fall_avdd_v)
+echo "fall_avdd_v = $&fall_avdd_v"
+echo "hysteresis_mv = $&hysteresis_mv"
 .endc
 .end
