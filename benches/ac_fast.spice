@@ -21,6 +21,9 @@ ac dec 40 1k 100Meg
 let hdb = db(v(outp,outn)/v(sp,sn))
 meas ac gain_db find hdb at=1e3
 let hrel = hdb - gain_db
+* response for the datasheet's plot
+set wr_singlescale
+wrdata response.dat hrel
 meas ac peak_db max hrel
 meas ac f3db_hz when hrel=-3 fall=1
 * stopband: the highest response from 10 f0 to 100 f0

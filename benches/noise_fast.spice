@@ -18,6 +18,10 @@ set num_threads=1
 * transient from a 5 us supply ramp (docs/failures/operating-point.md)
 optran 0 0 0 20n 10u 5u
 noise v(outp,outn) vsp dec 20 1k 2Meg 1
+* density for the datasheet's plot
+setplot noise1
+set wr_singlescale
+wrdata density.dat onoise_spectrum
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uv = $&vn"
