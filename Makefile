@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good
+.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots
 
 all: netlists
 
@@ -75,6 +76,32 @@ margins: netlists
 	@mkdir -p build/margins
 	signoff sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
 		--out build/margins/run > build/margins/margins.txt 2>&1; status=$$?; cat build/margins/margins.txt; exit $$status
+
+# MISMATCH SWEEP of the cutoff, outside CI (results in docs/runs.md)
+# each corner at its own supply and temperature, as in signoff/avelo.limits.toml; a part runs with
+# e.g. CORNERS=tt SAMPLES=20 NETLIST=schematic JOBS="-j 2"
+CORNERS ?= tt slow fast
+SAMPLES ?= 200
+NETLIST ?= extracted
+mismatch: netlists layout
+	@case "$(NETLIST)" in extracted) flag= ;; schematic) flag=--schematic ;; \
+		*) echo "NETLIST is extracted or schematic, not $(NETLIST)"; exit 1 ;; esac; \
+	mkdir -p build/mismatch; status=0; \
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+		case $$corner in \
+			tt) at="--at vdd=3.3 --at temp=27" ;; \
+			slow) at="--at vdd=2.7 --at temp=-40" ;; \
+			fast) at="--at vdd=3.6 --at temp=125" ;; \
+			*) echo "no corner $$corner"; exit 1 ;; esac; \
+		rm -rf build/mismatch/$$corner; \
+		echo "== $$corner: signoff sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag"; \
+		signoff sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag \
+			--out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
+		tail -n 4 build/mismatch/$$corner.txt; \
+	done; \
+	$(PYTHON) -m avelo.mismatch build/mismatch --samples $(SAMPLES) --corners $(subst $(comma), ,$(CORNERS)) \
+		> build/mismatch/summary.md || status=1; \
+	cat build/mismatch/summary.md; exit $$status
 
 # RESULTS TABLE
 table:
