@@ -103,6 +103,21 @@ mismatch: netlists layout
 		> build/mismatch/summary.md || status=1; \
 	cat build/mismatch/summary.md; exit $$status
 
+# DATASHEET PLOTS: the response of both ranges at tt and at the extremes of the cutoff (slow at 125 C,
+# 2.7 V; fast at -40 C, 3.6 V) and the noise density at tt, extracted, no mismatch; the histogram of
+# the last make mismatch. matplotlib is in requirements.txt: PYTHON=.venv/bin/python3
+PLOT_SIM = signoff sim signoff/avelo.toml $(JOBS) --samples 0
+plots: netlists layout
+	@test -d build/mismatch || { echo "no build/mismatch: make mismatch first"; exit 1; }
+	@rm -rf build/plots; mkdir -p build/plots
+	$(PLOT_SIM) ac_fast ac_slow noise_fast --corner tt --at vdd=3.3 --at temp=27 --out build/plots/tt > build/plots/tt.txt 2>&1 || { cat build/plots/tt.txt; exit 1; }
+	$(PLOT_SIM) ac_fast ac_slow --corner slow --at vdd=2.7 --at temp=125 --out build/plots/slow > build/plots/slow.txt 2>&1 || { cat build/plots/slow.txt; exit 1; }
+	$(PLOT_SIM) ac_fast ac_slow --corner fast --at vdd=3.6 --at temp=-40 --out build/plots/fast > build/plots/fast.txt 2>&1 || { cat build/plots/fast.txt; exit 1; }
+	cat build/plots/tt.txt build/plots/slow.txt build/plots/fast.txt
+	PYTHONPATH=. $(PYTHON) tools/plots.py response build/plots docs/avelo_response.png
+	PYTHONPATH=. $(PYTHON) tools/plots.py noise build/plots docs/avelo_noise.png
+	PYTHONPATH=. $(PYTHON) tools/plots.py mismatch build/mismatch docs/avelo_mismatch.png
+
 # RESULTS TABLE
 table:
 	$(PYTHON) tools/results_table.py build/signoff/avelo/spec/table.md README.md
