@@ -271,3 +271,56 @@ cmfb_noload and cmfb_slow at slow and fast (`signoff sim signoff/avelo.toml cmfb
 O 88.91 to 89.18 deg.
 ac_slow with its mismatch samples at slow and fast (`signoff sim signoff/avelo.toml ac_slow
 --corner slow,fast -j 5`, 80 runs, extracted): 73.3 to 118.6 kHz, every operating point reached.
+
+## Mismatch sweep of the cutoff at tt, schematic
+
+`make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"`, that is `signoff sim
+signoff/avelo.toml -j 2 ac_fast ac_slow --corner tt --samples 200 --at vdd=3.3 --at temp=27
+--schematic`, at commit 57ff93a (the netlists of 4611f0c). These figures are from the schematic:
+avelo_integ ran from its schematic with estimated wire loads, not from its extracted layout, as did
+the other blocks. Fixed seeds from signoff. The summary is `python3 -m avelo.mismatch` (sigma of a
+sample, n - 1); signoff's own print of the same runs gives the same sigma to its three digits.
+
+| bench | corner | samples | ran | failed | mean | sigma | sigma/mean | least | greatest | model sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ac_fast | tt, 3.3 V, 27 C | 200 | 200 | none | 1004.7 kHz | 23.76 kHz | 2.36% | 928.1 kHz | 1064.7 kHz | |
+| ac_slow | tt, 3.3 V, 27 C | 200 | 200 | none | 99.06 kHz | 2.388 kHz | 2.41% | 92.00 kHz | 105.98 kHz | |
+
+The model column waits for the model of the filter's errors and noise. The stopband figure of the
+same runs spans -37.9 to -37.2 dB in fast range and -43.2 to -40.4 dB in light-load.
+
+- The least sample of both benches is sample 30, and the two ranges' cutoffs correlate sample by
+  sample (coefficient 0.98 over the 200). The spread therefore comes from draws that both ranges
+  share, not from the lone light-load slice: light-load's sigma is only 2% larger than fast's.
+  Which devices carry it (the reference in avelo_bias, Cm, the always-on slice) is not shown by
+  this run.
+- The sigma is 2.4% of the cutoff. The budget of the cutoff's spread in the AVELO architecture
+  (section Budgets) allows 3% for mismatch at 3 sigma, that is 1% sigma. The f3db rows, which take
+  10 samples at every point, still meet their limits in CI's run of 4061705; the least of them is
+  15% above the lower limit.
+- The mean at tt is the schematic's (1.006 MHz without mismatch); the extracted cell runs 6%
+  lower (0.944 MHz). The sigma in percent is expected to carry over, which an extracted sweep
+  would show.
+
+Time: 115.6 minutes on 2 cores with other work on the machine; 29.1 s per ac_fast run (23 to 43 s)
+and 40.1 s per ac_slow run (31 to 58 s), 13,840 core-seconds in all.
+
+Not run: the slow and fast corners (400 runs each), and the extracted cell, the target's default.
+The whole target, `make mismatch JOBS="-j 2"`, is 1200 extracted runs at about 60 s (ac_fast) and
+75 to 80 s (ac_slow) each: some 83,000 core-seconds, about 11.5 hours on 2 cores.
+
+## Datasheet curves
+
+`make plots JOBS="-j 2"` at commit 735624f, extracted avelo_integ (C only) in both instances, no
+mismatch: ac_fast, ac_slow and noise_fast at tt (3.3 V, 27 C), and ac_fast and ac_slow at the
+extremes of the cutoff, the slow corner at 125 C, 2.7 V and the fast corner at -40 C, 3.6 V.
+4.3 minutes on 2 cores.
+
+| point | f3db fast | f3db light-load | peaking fast, light-load | stopband fast, light-load | noise, fast |
+|---|---|---|---|---|---|
+| tt, 27 C, 3.3 V | 944.0 kHz | 92.27 kHz | 0.022, 0.040 dB | -39.2, -44.0 dB | 190.2 uV |
+| slow, 125 C, 2.7 V | 761.2 kHz | 74.78 kHz | 0.000, 0.001 dB | -39.6, -47.7 dB | not run |
+| fast, -40 C, 3.6 V | 1.170 MHz | 113.9 kHz | 0.112, 0.140 dB | -38.9, -40.6 dB | not run |
+
+The curves are docs/avelo_response.png and docs/avelo_noise.png; the histogram of the sweep above
+is docs/avelo_mismatch.png.
