@@ -1,0 +1,189 @@
+# AVELO datasheet
+
+AVELO is a second-order Butterworth gm-C lowpass filter for IHP SG13G2 (sg13_hv MOS, rppd,
+cap_cmim). It is meant for the current-sense telemetry path of a buck PMIC, where it removes the
+switching ripple from the sensed inductor current ahead of the telemetry ADC. The `range` pin
+selects a 1 MHz cutoff (fast) or a 100 kHz cutoff (light-load). In light-load each transconductor
+runs one of its ten slices, so that range is an exact one-tenth copy of the fast filter: gm, current,
+offset and noise voltage scale together.
+
+The filter is the swapped-input biquad (Linearity improvement in biquadratic transconductor-C
+filters, Tajalli and Leblebici, section "Proposed topology"). Each transconductor takes one input
+and one output from the same side of the balanced circuit, so in the passband it sees only a small
+differential swing, and the DC gain is 1 whatever the mismatch between the transconductors. The
+outputs are the integrator nodes and drive the ADC's sampling capacitor directly.
+
+## Sources of the figures
+
+Every figure below is marked by where it comes from:
+
+- extracted: the integrator cell avelo_integ extracted from its layout (C only) in both
+  instances; the blocks not drawn (avelo_bias, avelo_cbias, avelo_ls) and the wires between the
+  cells from their schematics with estimated loads;
+- schematic: every block from its schematic with estimated wire loads;
+- model: from the model of the filter's errors and noise. No figure here comes from the model yet.
+
+| run | command | netlist |
+|---|---|---|
+| CI | `.ci/run` on a clean clone of commit 4061705, that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks | extracted |
+| plots | `make plots JOBS="-j 2"` at commit 735624f: ac_fast, ac_slow and noise_fast at tt (3.3 V, 27 C); ac_fast and ac_slow at the slow corner, 125 C, 2.7 V and at the fast corner, -40 C, 3.6 V; no mismatch | extracted |
+| mismatch | `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"` at commit 57ff93a: 200 samples of ac_fast and ac_slow at tt, 3.3 V, 27 C | schematic |
+| crossings | `make crossings` at commit 4061705: ss with bcs passives, ff with wcs, tt with each | extracted |
+| offset logs | the vos_mv lines of offset_fast's 30 sample logs in the CI run, one of which stopped; own arithmetic, not a signoff figure | extracted |
+| adc_reset | `signoff sim signoff/avelo.toml adc_reset --corner tt` | extracted |
+| noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
+| supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
+
+The records of these runs are in Recorded runs (sections Mismatch sweep of the cutoff at tt,
+schematic; Datasheet curves; Crossings; ADC with a resetting sampling capacitor; Light-load noise;
+Supply-good thresholds over the whole cube; CI's run of commit 4061705 on a clean clone).
+
+## Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| avdd, avss | supply | 2.7 to 3.6 V | analog supply |
+| dvdd | supply | 1.08 to 1.32 V | logic supply of `range` and `bias_ok` |
+| inp, inn | in | avdd | differential input, centred on vcm (within 50 mV), from a 1 kohm source |
+| outp, outn | out | avdd | differential output into the ADC's 2 pF per side; the outputs are the integrator nodes (about 1/gm: 51 kohm fast, 510 kohm light-load), so the ADC's sampling capacitor must stay connected or track without being reset between samples (see ADC interface below) |
+| vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
+| range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
+| bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (supply-good, schematic) |
+| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; defined with the range controller, which is not built yet |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| avdd | 2.7 to 3.6 V |
+| dvdd | 1.08 to 1.32 V, either supply first |
+| temperature | -40 to 125 C |
+| source | 1 kohm differential (500 ohm a side), centred on vcm within 50 mV |
+| load | 2 pF from each output to avss |
+| input swing | 1.2 Vpp differential (the THD condition) |
+
+## Performance
+
+Limits are the specification's. Ranges run over the corners and points that the run lists.
+
+| figure | fast range | light-load range | limit | run | source |
+|---|---|---|---|---|---|
+| -3 dB frequency at tt, no mismatch | 0.944 MHz | 92.3 kHz | | plots | extracted |
+| -3 dB frequency, slow corner, 125 C, 2.7 V, no mismatch | 761 kHz | 74.8 kHz | | plots | extracted |
+| -3 dB frequency, fast corner, -40 C, 3.6 V, no mismatch | 1.170 MHz | 113.9 kHz | | plots | extracted |
+| -3 dB frequency with mismatch, 12 points, 10 samples each | 0.746 to 1.220 MHz | 73.3 to 118.6 kHz | 0.65 to 1.35 MHz; 65 to 135 kHz | CI | extracted |
+| -3 dB frequency sigma from mismatch, tt | 23.8 kHz (2.36%) | 2.39 kHz (2.41%) | | mismatch | schematic |
+| passband peaking | 0.000 to 0.112 dB | 0.001 to 0.140 dB | | plots | extracted |
+| gain at 1 kHz (fast) and 100 Hz (light-load) | -0.006 to -0.008 dB | -0.006 to -0.008 dB | | plots | extracted |
+| THD, 1.2 Vpp at 200 kHz | -76.7 to -56.2 dB (worst slow, -40 C, 2.7 V) | not measured | -45 dB (stretch -55 dB) | CI | extracted |
+| output noise, 1 kHz to 2 MHz | 161 to 229 uV rms (worst fast, 125 C, 2.7 V); 190 uV at tt | 259 uV rms at tt | 250 uV, fast range | CI, plots; noise_slow | extracted; schematic |
+| supply current from avdd, 3.3 V, 27 C | 94.7 uA | not measured | 110 uA, fast range | CI | extracted |
+| output offset sigma, untrimmed, tt | 5.40 mV (29 samples) | 16.5 mV (30 samples) | 5 mV (stretch) | offset logs; CI | extracted |
+| CM-loop phase margin, node pair M, 2 pF load | 88.1 to 88.3 deg | 89.8 to 89.9 deg | 50 deg | CI | extracted |
+| CM-loop phase margin, node pair O, 2 pF load | 88.7 to 89.3 deg | 89.8 to 90.0 deg | 50 deg | CI | extracted |
+| CM-loop phase margin, outputs unloaded, M and O | 88.1 to 88.4, 78.5 to 80.3 deg | 89.8 to 89.9, 88.9 to 89.2 deg | 45 deg (own rows) | CI | extracted |
+| start-up, worse of a 20 us ramp and a release from zero current | 20.1 us at most | | 50 us | CI | extracted |
+| avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
+| range-change settling | see below | see below | | CI | extracted |
+
+The offset of the fast range is 5.40 mV over the 29 samples that ran: the 30th stopped on
+'timestep too small' at the range pin's node during the supply ramp, so signoff gave no figure for
+the row. The light-load offset misses the 5 mV stretch aim because one slice carries that range
+alone. THD and supply current have no light-load bench.
+
+## Response, noise and mismatch
+
+![Magnitude response of both ranges](avelo_response.png)
+
+Magnitude response relative to DC, fast range (left) and light-load (right), at tt and at the two
+extremes of the cutoff, extracted, no mismatch. Generated by `make plots` (tools/plots.py response)
+from the response that ac_fast and ac_slow wrote in the plots run.
+
+![Output noise density, fast range](avelo_noise.png)
+
+Differential output noise density of the fast range at tt, 3.3 V, 27 C, extracted. Generated by
+`make plots` (tools/plots.py noise) from noise_fast's density in the plots run.
+
+![Cutoff with mismatch](avelo_mismatch.png)
+
+-3 dB frequency over 200 mismatch samples at tt, 3.3 V, 27 C, schematic, with the specification's
+limits. Generated by `make plots` (tools/plots.py mismatch) from the mismatch run. The two ranges'
+samples correlate closely (0.98), so the spread comes from draws that both ranges share.
+
+## Stopband
+
+The highest response from 10 f0 to 100 f0 sits near -39 dB in fast range and -41 to -48 dB in
+light-load, not the -40 and -60 dB of an ideal second-order lowpass. Each input pair's Cgs/2
+bridges its gates, and in the swapped connection one gate of integrator M's pairs is the output,
+so the input reaches the output through about 30 fF. The curves above show the transmission zero
+this makes, at 6.7 to 8.9 MHz in fast range and 2.0 to 2.7 MHz in light-load (plots, extracted).
+
+| point | fast range | light-load range | run | source |
+|---|---|---|---|---|
+| tt, 27 C, 3.3 V | -39.2 dB | -44.0 dB | plots | extracted |
+| slow, 125 C, 2.7 V | -39.6 dB | -47.7 dB | plots | extracted |
+| fast, -40 C, 3.6 V | -38.9 dB | -40.6 dB | plots | extracted |
+| the four crossings | -39.0 to -39.7 dB | -40.6 to -47.8 dB | crossings | extracted |
+| tt, 200 mismatch samples | -37.9 to -37.2 dB | -43.2 to -40.4 dB | mismatch | schematic |
+
+## ADC interface
+
+The outputs have the integrators' impedance (about 51 kohm in fast range and 510 kohm in
+light-load), so the ADC must keep its 2 pF connected, or track without resetting it between
+samples. With the 2 pF fixed the gain at f0/5 is -0.007 dB. An ADC that tracks through 200 ohm
+for half of each period and resets its capacitor to 1.0 V while it holds costs gain in proportion
+to fs C/gm (adc_reset run, tt, extracted):
+
+| range | 250 kS/s | 1 MS/s | 4 MS/s |
+|---|---|---|---|
+| fast (f0/5 = 188 kHz) | -0.15 dB | -0.27 dB | not finished |
+| light-load (f0/5 = 18.8 kHz) | -0.43 dB | -0.95 dB | not finished |
+
+## Start-up and range change
+
+bias_ok rises once avdd is above the supply-good threshold and the reference current is above
+half its final value. The filter is settled (bias current within 5% of its final value and output
+common mode within 20 mV of vcm) 20.1 us at most after the start of a 20 us supply ramp or a
+release from zero current (CI, extracted). Over the whole cube of process, passives and
+temperature the threshold's static rise spans 2.21 to 2.94 V (supply-good, schematic), wider than
+the window from 2.25 V to the least supply; at the three corners and the four crossings it stays
+inside it.
+
+The range-change settling time is not measured as a figure yet. The func bench changes the range
+from light-load to fast and back, and opens each window 5 us after a change to fast and 50 us
+after a change to light-load. In those windows the passband gain at f0/5 is -0.021 to +0.012 dB at
+tt and -0.060 to +0.044 dB at every corner, and the ripple at 10 f0 over the signal is 0.61 to
+0.65% at tt and 0.44 to 0.81% at every corner (limit 3%; CI, extracted). ready's delays will come
+from these settling times with the range controller.
+
+## Area
+
+The drawn integrator cell avelo_integ measures 516.26 x 86.70 um (44,760 um2), the bounding box of
+build/layout/avelo_integ.gds from `make layout` read with KLayout
+(`$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/avelo_integ.gds'); print(l.top_cell().dbbox())"`).
+The IP places it twice. The rest is not drawn, so the IP's area is an estimate:
+
+| part | basis | area |
+|---|---|---|
+| two avelo_integ | drawn, 2 x 44,760 um2 | 89,520 um2 |
+| Cm, two cap_cmim of 54 x 54 um | each plate with a 2 um margin, 58 x 58 um | 6,730 um2 |
+| MOS of avelo_bias, avelo_cbias, avelo_ls | 472 um2 of gate area (W x L from the netlists) times 16.0, the drawn cell's ratio of its box to its own gate area (44,760 / 2,796 um2) | 7,550 um2 |
+| rppd of avelo_bias | 6,176 um of 0.5 um wide resistor laid in strips at an assumed 1.5 um pitch | 9,260 um2 |
+| wiring between the blocks | 10% of the above | 11,310 um2 |
+| IP, estimated | | about 124,000 um2 (0.124 mm2) |
+
+Most of the area is the two integrator cells, whose box is about 16 times their devices'
+gate area. The AVELO architecture (section Budgets) aimed at 0.05 mm2 for the core, most of it
+Cm; the drawn cell alone is nearly that.
+
+## Topology comparison
+
+The conventional against the swapped connection's THD comes from the model's run, not built yet.
+
+## Not yet measured
+
+- Every model figure: the cutoff's agreement with the transistors, and the topology comparison.
+- The range controller (clk, ready) and its timing.
+- Light-load THD and supply current; the range-change settling time as a figure of its own.
+- The mismatch sweep at the slow and fast corners, and on the extracted cell at every corner.
+- Offset sigma of the fast range as a signoff figure, over all 30 samples.
