@@ -97,6 +97,8 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make crossings` | runs once, outside CI, each block's shortest bench at the crossings of the specification's ranges (`sweeps/crossings.toml`; results in `docs/runs.md`) |
 | `make supply-good` | runs, outside CI, the avdd supply-good detector's static thresholds over the whole cube of process, passives and temperature (`sweeps/supply_good.toml`; results in `docs/runs.md`) |
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
+| `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point (CORNERS, SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
+| `make plots` | reruns the datasheet's curves and draws its PNGs (needs a Python with matplotlib, e.g. `PYTHON=.venv/bin/python3`) |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On a clean clone
 of commit 4061705 with an empty HOME, on this 8-core machine with nothing else running, it took
@@ -126,14 +128,14 @@ was re-centred on it at tt, and with the off slices' common-source pull-up it is
 extracted). The crossings of the specification's ranges (`make crossings`) meet
 every row. Still open, and listed in `signoff/pending` with reasons:
 
-- the model of the filter's errors and noise (row model_f3db), and the range controller avelo_ctrl with its bench, reset test and flow (the ctrl rows); until avelo_ctrl exists, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
-- the planted faults of the model and the logic;
+- the model of the filter's errors and noise (row model_f3db), and the range controller's flow (the slack and routing rows); avelo_ctrl (rtl/avelo_ctrl.sv) meets its Icarus bench and reset test (`signoff sim signoff/avelo.toml ctrl_bench ctrl_reset`), but until it runs in func by d_cosim, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast); clk's range is not yet stated in the pins;
+- the planted faults of the bias resistor and of the light-load count are entries in `signoff/avelo.toml`, not yet through a whole `signoff run`;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
 - the CI time, 108 minutes on 8 cores, above its 30-minute aim;
 - the two stretch offset rows, unmet.
 
-Runs kept outside CI (power-up order, light-load noise, crossings, stack margins, the operating-point trials) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
+The datasheet, a first draft, is `docs/datasheet.md`. Runs kept outside CI (power-up order, light-load noise, crossings, stack margins, the operating-point trials) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
 
 ## Sources
 
