@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots
+.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow
 
 all: netlists
 
@@ -117,6 +117,10 @@ plots: netlists layout
 	PYTHONPATH=. $(PYTHON) tools/plots.py response build/plots docs/avelo_response.png
 	PYTHONPATH=. $(PYTHON) tools/plots.py noise build/plots docs/avelo_noise.png
 	PYTHONPATH=. $(PYTHON) tools/plots.py mismatch build/mismatch docs/avelo_mismatch.png
+
+# RANGE CONTROLLER through the kit's stock OpenROAD flow (work in build/ctrl_flow)
+ctrl-flow:
+	flow/ctrl_flow.sh
 
 # RESULTS TABLE
 table:

@@ -81,12 +81,16 @@ The cutoff's worst margins in that run (CI's run of 4061705, extracted cell), wi
 | inp, inn | in | avdd | differential input, centred on vcm (within 50 mV), from a 1 kohm source |
 | outp, outn | out | avdd | differential output into the ADC's 2 pF per side; the outputs are the integrator nodes (about 1/gm: 51 kohm fast, 510 kohm light-load), so the ADC's sampling capacitor must stay connected or track without being reset between samples (a reset each sample costs gain in proportion to fs C/gm; see `docs/runs.md`, ADC with a resetting sampling capacitor) |
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
-| range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
+| range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent; avelo_ctrl's output, from range_req |
+| clk | in | dvdd | avelo_ctrl's clock, 1 MHz to 20 MHz: ctrl_bench passes at both ends; the settling counts are sized for 20 MHz, so at 1 MHz each wait is 20 times longer (conservative); the flow is timed at 20 MHz (`flow/ctrl_flow.sh`, `docs/ctrl.md`) |
+| rst_n | in | dvdd | avelo_ctrl's asynchronous reset, active low: `range` light-load, ready low |
+| range_req | in | dvdd | the range asked for (1 = fast); avelo_ctrl synchronises it to clk and drives `range` with it |
+| ready | out | dvdd | high once bias_ok is up and the settling count has ended: 100 clk cycles after a change to fast, 1000 after a change to light-load or after bias_ok's rise (5 us and 50 us at 20 MHz); low after reset |
 | bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (`make supply-good`, schematic) |
 
 ## Use
 
-Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magic and netgen (through signoff), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
+Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magic and netgen (through signoff), Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the range controller), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
@@ -98,6 +102,7 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make supply-good` | runs, outside CI, the avdd supply-good detector's static thresholds over the whole cube of process, passives and temperature (`sweeps/supply_good.toml`; results in `docs/runs.md`) |
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
 | `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point (CORNERS, SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
+| `make ctrl-flow` | `flow/ctrl_flow.sh`: the range controller avelo_ctrl through the kit's stock OpenROAD flow to detailed routing at 20 MHz, slow and fast corners, 5% derate, printing setup_slack_ns, hold_slack_ns and route_violations (work in build/ctrl_flow; `docs/ctrl.md`) |
 | `make plots` | reruns the datasheet's curves and draws its PNGs (needs a Python with matplotlib, e.g. `PYTHON=.venv/bin/python3`) |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On a clean clone
@@ -128,7 +133,7 @@ was re-centred on it at tt, and with the off slices' common-source pull-up it is
 extracted). The crossings of the specification's ranges (`make crossings`) meet
 every row. Still open, and listed in `signoff/pending` with reasons:
 
-- the model of the filter's errors and noise (row model_f3db), and the range controller's flow (the slack and routing rows); avelo_ctrl (rtl/avelo_ctrl.sv) meets its Icarus bench and reset test (`signoff sim signoff/avelo.toml ctrl_bench ctrl_reset`), but until it runs in func by d_cosim, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast); clk's range is not yet stated in the pins;
+- the model of the filter's errors and noise (row model_f3db); avelo_ctrl (rtl/avelo_ctrl.sv) meets its Icarus bench and reset test (`signoff sim signoff/avelo.toml ctrl_bench ctrl_reset`) and, through the stock OpenROAD flow, its slack and routing rows (`signoff sim signoff/avelo.toml ctrl_flow`, `docs/ctrl.md`; not yet in a whole `signoff run`), but until it runs in func by d_cosim, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast);
 - the planted faults of the bias resistor and of the light-load count are entries in `signoff/avelo.toml`, not yet through a whole `signoff run`;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
@@ -145,8 +150,10 @@ The datasheet, a first draft, is `docs/datasheet.md`. Runs kept outside CI (powe
 | `spice/` | the levels above them: avelo_integ, avelo_core (capacitors, references, wire loads), avelo_filter |
 | `layout/` | the layout script of avelo_integ (floorplan and results in `docs/layout.md`) |
 | `benches/` | one ngspice deck for each bench that the specification's rows name |
-| `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs |
+| `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs, and the reader of the controller flow's reports |
+| `rtl/` | the range controller avelo_ctrl (SystemVerilog) |
+| `flow/` | the range controller's stock OpenROAD flow: configuration, constraints, per-corner slack hook and the script |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `sweeps/` | the configurations of the crossings and supply-good runs, kept outside `signoff/` so that CI does not run them |
-| `tests/` | tests of the spectrum measurement; `tests/faults/` holds the planted faults' patches |
+| `tests/` | tests of the spectrum measurement, the mismatch summary and the controller flow's reader; `tests/faults/` holds the planted faults' patches |
 | `docs/` | the design review and its table, the layout, recorded runs, design failures, schematic pictures |
