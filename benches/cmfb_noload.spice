@@ -27,7 +27,7 @@ foreach level 1 0
   alterparam fast=$level
   reset
   * operating point (docs/failures/operating-point.md): Newton and gmin stepping fail on the
-  * extracted cell, so a transient from a supply ramp, 10 us from 5 us in fast and 30 us from 20 us
+  * extracted cell, so a transient from a supply ramp, 10 us from 5 us in fast and 15 us from 10 us
   * in light-load, where the bias currents are a tenth. Every ac below makes its own the same way:
   * after a transient op, ngspice would solve a later Newton op with the supplies at the ramp's start.
   if $level eq 1
@@ -35,7 +35,7 @@ foreach level 1 0
     optran 0 0 0 20n 10u 5u
   else
     set rng = slow
-    optran 0 0 0 20n 30u 20u
+    optran 0 0 0 20n 15u 10u
   end
   * M PAIR
   alter @vinj_m[acmag] = 1

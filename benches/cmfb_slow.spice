@@ -21,11 +21,11 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point in light-load: a 30 us transient from a 20 us supply ramp; Newton and gmin
+* operating point in light-load: a 15 us transient from a 10 us supply ramp; Newton and gmin
 * stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
 * Every ac below makes its own the same way: after a transient op, ngspice would solve a later
 * Newton op with the supplies still at the ramp's start.
-optran 0 0 0 20n 30u 20u
+optran 0 0 0 20n 15u 10u
 
 * M PAIR
 alter @vinj_m[acmag] = 1

@@ -14,9 +14,9 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* operating point in light-load: a 30 us transient from a 20 us supply ramp; Newton and gmin
+* operating point in light-load: a 15 us transient from a 10 us supply ramp; Newton and gmin
 * stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
-optran 0 0 0 20n 30u 20u
+optran 0 0 0 20n 15u 10u
 noise v(outp,outn) vsp dec 20 1k 2Meg 1
 setplot noise2
 let vn = onoise_total * 1e6

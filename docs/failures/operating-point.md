@@ -85,3 +85,31 @@ cold or hot; a cold run used to take about 200 s.
 true gmin stepping never ended an operating point (dynamic gmin stepping ended 158). The
 light-load benches then left source stepping out (`optran 1 1 0 20n 30u 20u`); since the fix
 above they use no stepping at all.
+
+**CI over its two hours.** With the planted bias-resistor fault, whose faults check reruns ac_fast
+at all 12 points and 10 samples, the whole CI run of 5c5c220 did not end within 7200 s: the spec
+check alone took 5362 s, and the faults check had not ended after a further 23 minutes. Every
+light-load operating point cost about 80 s of transient (216 of them in a CI run).
+
+Trials on the deck of `signoff sim signoff/avelo.toml ac_slow --corner slow --at vdd=2.7 --at
+temp=-40 --samples 0` (extracted, the coldest and slowest point), its optran line edited and run
+alone in ngspice:
+
+| optran | f3db | stopband | time |
+|---|---|---|---|
+| 30 us from a 20 us ramp (kept until now) | 78.602 kHz | -46.62 dB | 93 s |
+| 15 us from a 10 us ramp | 78.616 kHz | -46.77 dB | 59 s |
+| 10 us from a 5 us ramp | 78.186 kHz | -47.25 dB | 47 s |
+
+**Fix.** Every light-load bench now takes 15 us from a 10 us ramp: 0.02% from the long transient
+at the slowest point, as at tt on the schematic before, for 37% less time.
+
+The fast-range transient was tried again the same way at tt (ac_fast, extracted, 52 s with 20 ns
+steps): 50 and 100 ns steps give 45 and 42 s with f3db equal to 0.00002%, a 2 us or 1 us ramp
+gives no gain (59 and 52 s), since the run's Newton iterations are spread over about 670 accepted
+steps of 15 ns on average. The 20 ns steps stay, because 120 of 120 mismatch runs end with them.
+A Newton solve from a nodeset of the whole transient point converges in 15 iterations (11.6 s for
+the whole run instead of 52 s), and one from the wells of the input pairs with the named nets of
+slice 1, the CM amplifiers, the fold nodes and the outputs in 36; the wells with only one or
+two of those groups (five subsets tried) fail again. The wells of slices 2 to 10 carry names made from their coordinates, so such a
+nodeset is not kept in a bench.
