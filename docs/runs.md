@@ -324,3 +324,12 @@ extremes of the cutoff, the slow corner at 125 C, 2.7 V and the fast corner at -
 
 The curves are docs/avelo_response.png and docs/avelo_noise.png; the histogram of the sweep above
 is docs/avelo_mismatch.png.
+
+## Light-load operating point from 15 us (extracted)
+
+With the light-load benches on `optran 0 0 0 20n 15u 10u` (docs/failures/operating-point.md):
+
+| command | figures |
+|---|---|
+| `signoff sim signoff/avelo.toml cmfb_slow --corner slow --samples 0 --at vdd=2.7 --at temp=-40` | M 89.87 deg at 26.1 kHz, O 90.12 deg at 51.8 kHz (89.86 and 89.95 deg with 30 us) |
+| `signoff sim signoff/avelo.toml ac_slow --corner fast --samples 0 --at vdd=3.6 --at temp=125` | 108.16 kHz, stopband -41.6 dB |
