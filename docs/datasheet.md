@@ -49,7 +49,7 @@ Supply-good thresholds over the whole cube; CI's run of commit 4061705 on a clea
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
 | bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (supply-good, schematic) |
-| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 100 cycles after a change to fast and 1000 after a change to light-load or a rise of bias_ok, sized for clk at 20 MHz, and passes its Icarus bench at 1 and 20 MHz (ctrl_bench, failures = 0); it is not yet connected to the filter in a run, and its flow is not run |
+| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 100 cycles after a change to fast and 1000 after a change to light-load or a rise of bias_ok, sized for clk at 20 MHz; clk runs from 1 to 20 MHz (ctrl_bench, failures = 0, at both ends; the waits are 20 times longer at 1 MHz). Through the kit's stock OpenROAD flow at 20 MHz with a 5% derate: setup slack 39.21 ns, hold slack 0.118 ns, no routing violation (`signoff sim signoff/avelo.toml ctrl_flow`); it is not yet connected to the filter in a run |
 
 ## Operating conditions
 
@@ -183,7 +183,7 @@ The conventional against the swapped connection's THD comes from the model's run
 ## Not yet measured
 
 - Every model figure: the cutoff's agreement with the transistors, and the topology comparison.
-- The range controller's flow (timing and routing), and the controller acting in a run of the filter.
+- The range controller acting in a run of the filter.
 - Light-load THD and supply current; the range-change settling time as a figure of its own.
 - The mismatch sweep at the slow and fast corners, and on the extracted cell at every corner.
 - Offset sigma of the fast range as a signoff figure, over all 30 samples.
