@@ -107,7 +107,10 @@ at the slowest point, as at tt on the schematic before, for 37% less time.
 The fast-range transient was tried again the same way at tt (ac_fast, extracted, 52 s with 20 ns
 steps): 50 and 100 ns steps give 45 and 42 s with f3db equal to 0.00002%, a 2 us or 1 us ramp
 gives no gain (59 and 52 s), since the run's Newton iterations are spread over about 670 accepted
-steps of 15 ns on average. The 20 ns steps stay, because 120 of 120 mismatch runs end with them.
+steps of 15 ns on average. ac_fast, whose 120 mismatch runs a CI run makes twice (the row and the
+bias-resistor fault), now takes steps of up to 50 ns: `signoff sim signoff/avelo.toml ac_fast --corner
+slow --at vdd=2.7 --at temp=-40 -j 2` ended 10 of 10 samples (773.6 to 838.2 kHz, 53 to 63 s a
+run). The other fast-range benches keep 20 ns, with which 120 of 120 mismatch runs ended before.
 A Newton solve from a nodeset of the whole transient point converges in 15 iterations (11.6 s for
 the whole run instead of 52 s), and one from the wells of the input pairs with the named nets of
 slice 1, the CM amplifiers, the fold nodes and the outputs in 36; the wells with only one or
