@@ -20,7 +20,7 @@ test that holds it and its status now. Figures are from the schematic unless a l
 | DR-11 | CI time | recorded in the README |
 | S-1 | own rows function_gain_tt and function_gain; avelo.post fails the run outside +-0.5 dB; tests | met on the extracted cell in CI's run of 4061705: gain -0.021 to +0.012 dB at tt, -0.060 to +0.044 dB over the corners |
 | S-2 | ctrl_bench with dvdd-first and avdd-dropout sequences | met in Icarus: bias_ok late after dvdd and clk, and bias_ok dropping out and returning in both ranges, at 1 MHz and 20 MHz, failures = 0 (`signoff sim signoff/avelo.toml ctrl_bench`); avelo_ctrl does not act in the func run yet (pending avelo_ctrl) |
-| S-3 | clk frequency range stated, ctrl_bench at both ends | counts sized for 20 MHz and ctrl_bench run at 1 MHz and 20 MHz (failures = 0); the range is not yet in the README's pins and the flow is not run (pending avelo_ctrl_clock_range) |
+| S-3 | clk frequency range stated, ctrl_bench at both ends, ctrl_flow at the greatest | met: clk 1 to 20 MHz in the README's pins; counts sized for 20 MHz, ctrl_bench at 1 and 20 MHz (failures = 0); the stock OpenROAD flow constrained to 20 MHz with a 5% derate gives 39.21 ns setup and 0.118 ns hold slack and no routing violation (`signoff sim signoff/avelo.toml ctrl_flow`) |
 
 Findings of the review of the first circuit (AVELO design review of the plan, section "Review of
 the first circuit"):
