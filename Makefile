@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots
+.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots model
 
 all: netlists
 
@@ -76,6 +76,13 @@ margins: netlists
 	@mkdir -p build/margins
 	signoff sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
 		--out build/margins/run > build/margins/margins.txt 2>&1; status=$$?; cat build/margins/margins.txt; exit $$status
+
+# MODEL against the transistors at the 12 points of its row, as CI runs it (results in docs/model.md)
+model: netlists layout
+	@mkdir -p build/model
+	PATH="$(dir $(shell command -v $(PYTHON))):$$PATH" signoff sim signoff/avelo.toml $(JOBS) model --corner tt,slow,fast \
+		--at vdd=2.7,3.6 --at temp=-40,125 --out build/model/run > build/model/model.txt 2>&1; status=$$?; \
+		cat build/model/model.txt; exit $$status
 
 # MISMATCH SWEEP of the cutoff, outside CI (results in docs/runs.md)
 # each corner at its own supply and temperature, as in signoff/avelo.limits.toml; a part runs with

@@ -1,0 +1,241 @@
+"""Block runs of avelo_integ at the point, and the integrator's parameters read from them.
+
+One cell with its references, every port pair held at vcm by a source that also reads its current.
+Three ac runs drive x, y and z differentially in turn, giving the cell's half-circuit port
+admittance; a noise run reads z's short-circuit noise current; a DC sweep drives gm_a alone
+(p = xp, n = yp) over its differential and common-mode input with gm_b's inputs at vcm.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import ModelError, spice
+from model.biquad import Integrator
+
+PORTS = ("x", "y", "z")
+AC_START_HZ, AC_STOP_HZ, AC_POINTS = 10e3, 10e6, 20
+NOISE_START_HZ, NOISE_STOP_HZ, NOISE_POINTS = 500, 4e6, 20
+SWEEP_VD = (-0.8, 0.8, 0.05)       # gm_a's differential input (V), beyond the conventional connection's swing
+SWEEP_VC = (-0.35, 0.35, 0.05)     # its common mode about vcm (V), beyond the swapped connection's swing
+PROBE_VD = 0.02                    # the differential step that reads gm against common mode
+VCM = 1.0
+
+RANGES = {"fast": "{dvdd}", "slow": "0"}
+
+
+# DECK
+
+def deck(header, netlist, range_name, cm_instance, noise):
+    """The block run's deck for one range; cm_instance holds Cm's own cap_cmim parameters."""
+    lines = [
+        f"* avelo_integ block run, {range_name} range",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        f"vrange range_drive 0 {RANGES[range_name]}",
+        "rrange range_drive range 1k",
+        f"vcm vcm 0 {VCM}",
+        "",
+        "* REFERENCES",
+        "xbias avdd 0 dvdd bias_ok ib_a ib_b ib_c ib_u1 ib_u2 ib_u3 ib_cb avelo_bias",
+        "xcbias avdd 0 ib_cb vbpc vbnc avelo_cbias",
+        "xls avdd 0 dvdd range en en_b avelo_ls",
+        "rpull1 avdd ib_u1 100k",
+        "rpull2 avdd ib_u2 100k",
+        "rpull3 avdd ib_u3 100k",
+        "",
+        "* PORTS",
+        "vcs vc 0 0",
+        "vds vd 0 0",
+        "exq xq vcm poly(2) vc 0 vd 0 0 1 0.5",
+        "eyq yq vcm poly(2) vc 0 vd 0 0 1 -0.5",
+        "vxp xp xq dc 0 ac 0.5",
+        "vxn xn vcm dc 0 ac -0.5",
+        "vyp yp yq dc 0 ac 0",
+        "vyn yn vcm dc 0 ac 0",
+        "vzp zp vcm dc 0 ac 0",
+        "vzn zn vcm dc 0 ac 0",
+        "* z's current as a voltage for the noise run, through noiseless sources",
+        "hzp nzp 0 vzp 1",
+        "hzn nzn 0 vzn 1",
+        "xint avdd 0 xp xn yp yn zp zn en en_b ib_a ib_b ib_c vcm vbpc vbnc cm cm avelo_integ",
+        "",
+        "* Cm's capacitor alone",
+        "vcm_test cm_test 0 dc 0 ac 1",
+        f"xcm_test cm_test 0 {cm_instance}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option noopiter",
+    ]
+
+    # one ac run a driven port pair, each with its own operating point
+    for driven in PORTS:
+        for port in PORTS:
+            level = 0.5 if port == driven else 0
+            lines.append(f"alter v{port}p acmag={level}")
+            lines.append(f"alter v{port}n acmag={-level}")
+        lines.append(f"ac dec {AC_POINTS} {AC_START_HZ:g} {AC_STOP_HZ:g}")
+        lines.append("let hz = real(frequency)")
+        names = ["hz"]
+        for port in PORTS:
+            lines.append(f"let y{port}{driven} = -(i(v{port}p) - i(v{port}n))")
+            lines.append(f"let y{port}{driven}_re = real(y{port}{driven})")
+            lines.append(f"let y{port}{driven}_im = imag(y{port}{driven})")
+            names += [f"y{port}{driven}_re", f"y{port}{driven}_im"]
+        if driven == "x":
+            lines.append("let cm = imag(-i(vcm_test)) / (2 * pi * hz)")
+            names.append("cm")
+        lines.append(f"wrdata ac_{driven}.dat {' '.join(names)}")
+
+    if noise:
+        lines += [
+            "alter vxp acmag=0.5",
+            "alter vxn acmag=-0.5",
+            f"noise v(nzp,nzn) vxp dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+            "setplot previous",
+            "let hz = real(frequency)",
+            "let in_z = onoise_spectrum",
+            "wrdata noise.dat hz in_z",
+        ]
+
+    # gm_a's transfer at vcm, then its small-signal gm against common mode
+    lines += [
+        f"dc vds {SWEEP_VD[0]} {SWEEP_VD[1]} {SWEEP_VD[2]}",
+        "let vd_in = v(vd)",
+        "let i_gm = (i(vzp) - i(vzn)) / 2",
+        "wrdata dc_vd.dat vd_in i_gm",
+        f"dc vcs {SWEEP_VC[0]} {SWEEP_VC[1]} {SWEEP_VC[2]} vds {-PROBE_VD} {PROBE_VD} {2 * PROBE_VD}",
+        "let vd_in = v(vd)",
+        "let vc_in = v(vc)",
+        "let i_gm = (i(vzp) - i(vzn)) / 2",
+        "wrdata dc_vc.dat vd_in vc_in i_gm",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# READING
+
+@dataclass
+class PortAdmittance:
+    """The cell's half-circuit port admittance Y[k][j] (current into port k per volt at port j) against frequency."""
+    frequency: np.ndarray
+    y: dict               # (k, j) -> complex array
+    cm: np.ndarray        # Cm's capacitor alone, against frequency
+
+    def at(self, frequency):
+        """Y[k][j] at one frequency, interpolated on log frequency."""
+        lf = np.log(self.frequency)
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise ModelError(f"{frequency:g} Hz lies outside the block run's {self.frequency[0]:g} to "
+                             f"{self.frequency[-1]:g} Hz")
+        return {key: complex(np.interp(math.log(frequency), lf, values.real),
+                             np.interp(math.log(frequency), lf, values.imag)) for key, values in self.y.items()}
+
+
+def read_admittance(folder):
+    """The three ac runs' tables."""
+    y = {}
+    frequency = cm = None
+    for driven in PORTS:
+        names = ["hz"] + [f"y{port}{driven}_{part}" for port in PORTS for part in ("re", "im")]
+        if driven == "x":
+            names.append("cm")
+        columns = spice.table(folder / f"ac_{driven}.dat", names)
+        if frequency is None:
+            frequency = columns["hz"]
+        elif len(columns["hz"]) != len(frequency) or not np.allclose(columns["hz"], frequency):
+            raise ModelError(f"ac_{driven}.dat has another frequency grid than ac_x.dat")
+        if np.any(np.diff(frequency) <= 0):
+            raise ModelError(f"ac_{driven}.dat: frequency does not rise")
+        for port in PORTS:
+            y[(port, driven)] = columns[f"y{port}{driven}_re"] + 1j * columns[f"y{port}{driven}_im"]
+        if driven == "x":
+            cm = columns["cm"]
+    return PortAdmittance(frequency, y, cm)
+
+
+def integrator(ports, frequency):
+    """The cell's parameters at one frequency, split so that admittance() gives back the measured Y."""
+    y = ports.at(frequency)
+    w = 2 * math.pi * frequency
+    Cxz = -y[("x", "z")].imag / w
+    Cyz = -y[("y", "z")].imag / w
+    Cb = -(y[("x", "y")].imag + y[("y", "x")].imag) / (2 * w)
+    grounded_x = y[("x", "x")] + y[("x", "y")] + y[("x", "z")]
+    grounded_y = y[("y", "y")] + y[("y", "x")] + y[("y", "z")]
+
+    gm_x, gm_y = transconductances(y)
+    gm = (gm_x + gm_y) / 2
+    if gm.real <= 0:
+        raise ModelError(f"the integrator's transconductance at {frequency:g} Hz is {gm.real:.3g} S, not positive")
+
+    return Integrator(
+        gm=abs(gm), phase=-math.atan2(gm.imag, gm.real), f_at=frequency,
+        go=y[("z", "z")].real, Cz=y[("z", "z")].imag / w - Cxz - Cyz,
+        gx=grounded_x.real, Cgx=grounded_x.imag / w,
+        gy=grounded_y.real, Cgy=grounded_y.imag / w,
+        Cb=Cb, Cxz=Cxz, Cyz=Cyz)
+
+
+def transconductances(y):
+    """gm from x and from y, less the capacitive feed-through to z; the pair makes them equal but for wiring."""
+    gm_x = -(y[("z", "x")] - 1j * y[("x", "z")].imag)
+    gm_y = y[("z", "y")] - 1j * y[("y", "z")].imag
+    return gm_x, gm_y
+
+
+def gm_asymmetry(ports, frequency):
+    """|gm from x - gm from y| / |gm|: a check on the cell's symmetry."""
+    gm_x, gm_y = transconductances(ports.at(frequency))
+    return abs(gm_x - gm_y) / abs(gm_x + gm_y) * 2
+
+
+def capacitance_cm(ports, frequency):
+    """Cm's cap_cmim at the point, from its own ac run."""
+    return float(np.interp(math.log(frequency), np.log(ports.frequency), ports.cm))
+
+
+@dataclass
+class NoiseCurrent:
+    """z's short-circuit noise current, differential (i(zp) - i(zn)), A^2/Hz against frequency."""
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def at(self, frequency):
+        """Interpolated on log-log axes."""
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency < self.frequency[0] * 0.999) or np.any(frequency > self.frequency[-1] * 1.001):
+            raise ModelError("a noise frequency lies outside the block run's band")
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(self.density)))
+
+
+def read_noise(folder):
+    columns = spice.table(folder / "noise.dat", ["hz", "in_z"])
+    if np.any(columns["in_z"] <= 0):
+        raise ModelError("noise.dat holds a density that is not positive")
+    return NoiseCurrent(columns["hz"], columns["in_z"] ** 2)
+
+
+def read_transfer(folder):
+    """gm_a's DC output (I(zp) - I(zn))/2 against vd at vcm, and its small-signal gm against common mode."""
+    sweep = spice.table(folder / "dc_vd.dat", ["vd_in", "i_gm"])
+    if len(sweep["vd_in"]) < 9 or np.any(np.diff(sweep["vd_in"]) <= 0):
+        raise ModelError("dc_vd.dat is not a rising sweep of vd")
+
+    probe = spice.table(folder / "dc_vc.dat", ["vd_in", "vc_in", "i_gm"])
+    low = probe["vd_in"] < 0
+    high = probe["vd_in"] > 0
+    if low.sum() != high.sum() or low.sum() < 3 or not np.allclose(probe["vc_in"][low], probe["vc_in"][high]):
+        raise ModelError("dc_vc.dat does not hold the same common-mode points at both differential steps")
+    vc = probe["vc_in"][low]
+    gm = (probe["i_gm"][high] - probe["i_gm"][low]) / (probe["vd_in"][high] - probe["vd_in"][low]) * 2
+    return sweep["vd_in"], sweep["i_gm"], vc, gm

@@ -99,6 +99,7 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
 | `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point (CORNERS, SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
 | `make plots` | reruns the datasheet's curves and draws its PNGs (needs a Python with matplotlib, e.g. `PYTHON=.venv/bin/python3`) |
+| `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); needs a Python with scipy, e.g. `PYTHON=.venv/bin/python3`; results in `docs/model.md` |
 
 `.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On a clean clone
 of commit 4061705 with an empty HOME, on this 8-core machine with nothing else running, it took
@@ -146,7 +147,8 @@ The datasheet, a first draft, is `docs/datasheet.md`. Runs kept outside CI (powe
 | `layout/` | the layout script of avelo_integ (floorplan and results in `docs/layout.md`) |
 | `benches/` | one ngspice deck for each bench that the specification's rows name |
 | `avelo/` | the spectrum measurement (THD, ripple, gain) that the transient benches' post step runs |
+| `model/` | the model of the filter's errors and noise and its bench (`python3 -m model.bench`), described in `docs/model.md` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `sweeps/` | the configurations of the crossings and supply-good runs, kept outside `signoff/` so that CI does not run them |
-| `tests/` | tests of the spectrum measurement; `tests/faults/` holds the planted faults' patches |
+| `tests/` | tests of the spectrum measurement and of the model; `tests/faults/` holds the planted faults' patches |
 | `docs/` | the design review and its table, the layout, recorded runs, design failures, schematic pictures |
