@@ -75,8 +75,10 @@ def deck(header, netlist, range_name, cm_instance, noise):
         "option noopiter",
     ]
 
-    # one ac run a driven port pair, each with its own operating point
+    # one ac run a driven port pair, each with its own operating point; each analysis starts with no
+    # plot left, so that one that fails leaves no vectors for the table to be written from
     for driven in PORTS:
+        lines.append("destroy all")
         for port in PORTS:
             level = 0.5 if port == driven else 0
             lines.append(f"alter v{port}p acmag={level}")
@@ -96,6 +98,7 @@ def deck(header, netlist, range_name, cm_instance, noise):
 
     if noise:
         lines += [
+            "destroy all",
             "alter vxp acmag=0.5",
             "alter vxn acmag=-0.5",
             f"noise v(nzp,nzn) vxp dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
@@ -107,10 +110,12 @@ def deck(header, netlist, range_name, cm_instance, noise):
 
     # gm_a's transfer at vcm, then its small-signal gm against common mode
     lines += [
+        "destroy all",
         f"dc vds {SWEEP_VD[0]} {SWEEP_VD[1]} {SWEEP_VD[2]}",
         "let vd_in = v(vd)",
         "let i_gm = (i(vzp) - i(vzn)) / 2",
         "wrdata dc_vd.dat vd_in i_gm",
+        "destroy all",
         f"dc vcs {SWEEP_VC[0]} {SWEEP_VC[1]} {SWEEP_VC[2]} vds {-PROBE_VD} {PROBE_VD} {2 * PROBE_VD}",
         "let vd_in = v(vd)",
         "let vc_in = v(vc)",

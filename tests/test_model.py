@@ -305,3 +305,18 @@ def test_figure_printed_twice_fails():
         spice.figure("f3db_hz = 1e6\nf3db_hz = 1e6\n", "f3db_hz", "run.log")
     with pytest.raises(ModelError, match="0 times"):
         spice.figure("gain_db = 0\n", "f3db_hz", "run.log")
+
+
+# RUNS
+
+def test_failed_ngspice_run_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text("* broken\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ModelError, match="ngspice failed on broken.sp"):
+        spice.run("broken.sp", tmp_path, "broken.log")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    from model import bench
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError, match="SIGNOFF_HEADER is not set"):
+        bench.main()
