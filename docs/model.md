@@ -86,7 +86,8 @@ the block runs' admittance. The bench also reads it from `$SIGNOFF_NETLIST` and 
 
 The bench then runs benches/ac_fast.spice itself, with its includes inlined except the file that
 defines the listed cells, on the same header and netlist: the same circuit, operating-point method
-(`optran 0 0 0 20n 10u 5u`) and measures. The block runs take their operating points by plain
+(the deck's own optran line) and measures. The results below were run while that line took steps of
+up to 20 ns; it now takes up to 50 ns, which moves f3db by 0.00002% at tt. The block runs take their operating points by plain
 dynamic gmin stepping, which converges on the held cell at every point; a transient operating
 point there would leave the later analyses of the run at the ramp's start
 (`docs/failures/operating-point.md`). Each point took 100 to 165 s on one core in the run below (two points at a time): 35 to 80 s
