@@ -21,7 +21,8 @@ Every figure below is marked by where it comes from:
   instances; the blocks not drawn (avelo_bias, avelo_cbias, avelo_ls) and the wires between the
   cells from their schematics with estimated loads;
 - schematic: every block from its schematic with estimated wire loads;
-- model: from the model of the filter's errors and noise. No figure here comes from the model yet.
+- model: from the model of the filter's errors and noise (docs/model.md), whose parameters come
+  from block runs of the extracted integrator cell at the same point.
 
 | run | command | netlist |
 |---|---|---|
@@ -33,6 +34,7 @@ Every figure below is marked by where it comes from:
 | adc_reset | `signoff sim signoff/avelo.toml adc_reset --corner tt` | extracted |
 | noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
 | supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
+| model | `signoff sim signoff/avelo.toml model --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 -j 2` at commit c99d01e (the model bench, 12 points, no mismatch) | model, beside the extracted transistors |
 
 The records of these runs are in Recorded runs (sections Mismatch sweep of the cutoff at tt,
 schematic; Datasheet curves; Crossings; ADC with a resetting sampling capacitor; Light-load noise;
@@ -72,6 +74,7 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | -3 dB frequency, slow corner, 125 C, 2.7 V, no mismatch | 761 kHz | 74.8 kHz | | plots | extracted |
 | -3 dB frequency, fast corner, -40 C, 3.6 V, no mismatch | 1.170 MHz | 113.9 kHz | | plots | extracted |
 | -3 dB frequency with mismatch, 12 points, 10 samples each | 0.746 to 1.220 MHz | 73.3 to 118.6 kHz | 0.65 to 1.35 MHz; 65 to 135 kHz | CI | extracted |
+| -3 dB frequency, model against transistors, 12 points | 0.008 to 0.042% apart (761.5 kHz to 1.170 MHz) | 74.8 to 114.0 kHz (model) | 4% (fast range) | model | model |
 | -3 dB frequency sigma from mismatch, tt | 23.8 kHz (2.36%) | 2.39 kHz (2.41%) | | mismatch | schematic |
 | passband peaking | 0.000 to 0.112 dB | 0.001 to 0.140 dB | | plots | extracted |
 | gain at 1 kHz (fast) and 100 Hz (light-load) | -0.006 to -0.008 dB | -0.006 to -0.008 dB | | plots | extracted |
@@ -178,11 +181,23 @@ Cm; the drawn cell alone is nearly that.
 
 ## Topology comparison
 
-The conventional against the swapped connection's THD comes from the model's run, not built yet.
+THD at 1.2 Vpp differential and 200 kHz from the model, with each gm's transfer placed in the
+swapped connection (the design) and in the conventional one (model run, 12 points):
+
+| range | swapped | conventional |
+|---|---|---|
+| fast | -56.1 to -79.8 dB | -11.7 to -20.3 dB |
+| light-load (200 kHz is twice its cutoff) | -36.8 to -56.0 dB | -31.2 to -43.3 dB |
+
+In the fast range each gm of the swapped biquad sees only the small difference of its input and
+the output (77 to 113 mV peak in integrator M), where a conventional gm sees its whole 0.6 V peak
+node pair, beyond the pair's linear range. Against the transistors at tt the model's THD is within
+1.5 dB (their HD2, which the model does not carry, makes the difference when hot); docs/model.md
+has the table by point.
 
 ## Not yet measured
 
-- Every model figure: the cutoff's agreement with the transistors, and the topology comparison.
+- The model's predicted cutoff spread from mismatch (the model carries no mismatch).
 - The range controller acting in a run of the filter.
 - Light-load THD and supply current; the range-change settling time as a figure of its own.
 - The mismatch sweep at the slow and fast corners, and on the extracted cell at every corner.
