@@ -3,6 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+COSIM := build/cosim/avelo_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
@@ -11,7 +12,7 @@ comma := ,
 all: netlists
 
 # NETLISTS
-netlists: $(NETLISTS) build/netlists/avelo_integ.spice
+netlists: $(NETLISTS) build/netlists/avelo_integ.spice $(COSIM)
 
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
@@ -23,6 +24,11 @@ build/netlists/avelo_gm.spice: cells/avelo_gm_slice.sch cells/avelo_gm_slice.sym
 # the drawn cell's schematic: avelo_integ with the leaf cells it holds
 build/netlists/avelo_integ.spice: spice/avelo_integ.spice build/netlists/avelo_gm.spice build/netlists/avelo_cmfb.spice
 	cat $^ > $@
+
+# the range controller for the func deck's d_cosim (the wrapper first: its timescale carries on)
+$(COSIM): benches/avelo_ctrl_cosim.sv rtl/avelo_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s avelo_ctrl_cosim -o $@ $^
 
 # LAYOUT of the integrator cell, from IHP's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -15,11 +15,11 @@ THD_HARMONICS = 9
 
 # FUNC BENCH
 RANGES = {
-    # range level: (name, f0, settling after a change)
+    # range level: (name, f0, avelo_ctrl's settling count after a change)
     0: ("light", 100e3, 50e-6),
     1: ("fast", 1e6, 5e-6),
 }
-STARTUP_S = 10e-6          # settling after the supply ramp, before the first settling count
+SETTLE_TOLERANCE = 0.01    # ready may rise this share of the settling count early: the range pin's own delay
 SIGNAL_PERIODS = 1         # whole periods of f0/5 in each window: both tones whole, so each is read alone
 GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails the run
 
@@ -56,27 +56,51 @@ def level_segments(time, level, threshold):
     return [(time[first], time[last], int(high[first])) for first, last in zip(starts, stops)]
 
 
+def rising_edges(time, level, threshold):
+    """Times where level first reaches threshold from below."""
+    high = level >= threshold
+    return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
 def func_windows(columns):
-    """One window a range segment: after its settling time, whole periods of its f0/5."""
+    """One window a range segment: from ready's first rise in it, whole periods of its f0/5."""
     time = columns["time"]
     supply = columns["avdd"]
     final = supply[-1]
     if not final > 0:
         raise spectrum.WaveformError("avdd never rises")
     powered = time[np.argmax(supply >= 0.99 * final)]
+    if "ready" not in columns:
+        raise spectrum.WaveformError("the run has no ready column")
+
+    dvdd_level = columns["dvdd"][-1]
+    if not dvdd_level > 0:
+        raise spectrum.WaveformError("dvdd never rises")
+    rises = rising_edges(time, columns["ready"], dvdd_level / 2)
+    if not rises.size:
+        raise spectrum.WaveformError("ready never rises: avelo_ctrl did not run (d_cosim) or never counted out")
+    segments = level_segments(time, columns["range"], dvdd_level / 2)
+    if {level for _, _, level in segments} != {0, 1}:
+        raise spectrum.WaveformError("the run does not visit both ranges")
 
     windows = []
-    dvdd_level = columns["dvdd"][-1]
-    for number, (start, stop, level) in enumerate(level_segments(time, columns["range"], dvdd_level / 2)):
+    for number, (start, stop, level) in enumerate(segments):
         name, f0, settle = RANGES[level]
-        begin = max(start, powered + STARTUP_S) + settle
+        inside = rises[(rises > max(start, powered)) & (rises <= stop)]
+        if not inside.size:
+            raise spectrum.WaveformError(
+                f"ready does not rise in the {name} segment {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+        begin = inside[0]
+        if number > 0 and begin - start < (1 - SETTLE_TOLERANCE) * settle:
+            raise spectrum.WaveformError(
+                f"ready rises {(begin - start) * 1e6:.2f} us after the change to {name}, "
+                f"before its settling count of {settle * 1e6:g} us")
         end = begin + SIGNAL_PERIODS * 5 / f0
         if end > stop:
             raise spectrum.WaveformError(
-                f"{name} segment {start * 1e6:.1f} to {stop * 1e6:.1f} us is too short for its window")
-        windows.append((f"{name}{number}", begin, end, f0 / 5, 10 * f0))
-    if {level for _, _, level in level_segments(time, columns["range"], dvdd_level / 2)} != {0, 1}:
-        raise spectrum.WaveformError("the run does not visit both ranges")
+                f"{name} segment {start * 1e6:.1f} to {stop * 1e6:.1f} us is too short for its window "
+                f"from ready's rise at {begin * 1e6:.1f} us")
+        windows.append((f"{name}{number}", begin, end, f0 / 5, 10 * f0, start))
     return windows
 
 
@@ -84,7 +108,7 @@ def func_figures(columns):
     """Ripple over signal and passband gain in each window."""
     time = columns["time"]
     results = []
-    for name, begin, end, signal_hz, ripple_hz in func_windows(columns):
+    for name, begin, end, signal_hz, ripple_hz, change in func_windows(columns):
         signal = spectrum.tone_amplitude(time, columns["vout"], signal_hz, begin, end)
         ripple = spectrum.tone_amplitude(time, columns["vout"], ripple_hz, begin, end)
         drive = spectrum.tone_amplitude(time, columns["vin"], signal_hz, begin, end)
@@ -93,6 +117,7 @@ def func_figures(columns):
         results.append({
             "window": name,
             "begin_us": begin * 1e6,
+            "change_us": change * 1e6,
             "ripple_pct": 100 * ripple / signal,
             "gain_db": 20 * math.log10(signal / drive),
         })
@@ -121,7 +146,9 @@ def main(argv):
 
         failed = False
         for result in func_figures(columns):
-            print(f"window {result['window']} opens at {result['begin_us']:.1f} us")
+            after = result["begin_us"] - result["change_us"]
+            since = f", {after:.2f} us after the range pin's change" if result["change_us"] > 0 else ""
+            print(f"window {result['window']} opens at ready's rise, {result['begin_us']:.2f} us{since}")
             print(f"ripple_pct = {result['ripple_pct']:.4f}")
             print(f"gain_db = {result['gain_db']:.4f}")
             if abs(result["gain_db"]) > GAIN_DB_TOLERANCE:

@@ -1,17 +1,38 @@
-* func: the main function from power-up in light-load, to fast, and back
+* func: the main function from power-up in light-load, to fast, and back, with avelo_ctrl driving range
 * Equal tones at f0/5 and 10 f0 of the range in force, 0.6 Vpp differential each; the figures come
-* from avelo.post, which opens one window a range segment after its settling time.
+* from avelo.post, which opens one window a range segment at ready's rise.
 .include ../spice/avelo_filter.spice
 .include rig.spice
+.include ctrl_buffer.spice
 
-* avelo.post opens one window in each range segment, after that range's settling time, one period
-* of its f0/5 long; each segment is long enough for its window, and the run ends 5 us after the last
+* avelo_ctrl raises ready 50 us after reset's release at 21 us (bias_ok rises on the supply ramp)
+* and after the change to light-load at t_light, 5 us after the change to fast at t_fast; avelo.post's
+* window is one period of the range's f0/5 from there, and the run ends 5 us after the last. Without
+* the vvp (make netlists) ngspice only warns, ready stays low, and avelo.post fails the run.
 .param t_fast=135u t_light=150u
 
-* SUPPLIES AND RANGE
+* SUPPLIES
 vavdd avdd 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 pwl(0 0 20u {dvdd})
-vrange range_drive 0 pwl(0 0 {t_fast} 0 {t_fast+10n} {dvdd} {t_light} {dvdd} {t_light+10n} 0)
+
+* RANGE CONTROLLER avelo_ctrl (Icarus, in d_cosim), its inputs and outputs on dvdd level
+* clk, 20 MHz, is a digital oscillator: an analog clock's edges reach no node of the filter, and
+* cost a pulse's breakpoints or, through a bridge, twice the Newton iterations (docs/failures)
+vcntl cntl 0 0.5
+aclk cntl clk_d clk_osc
+.model clk_osc d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
+vrst rst_n 0 pwl(0 0 21u 0 {21u+2n} {dvdd})
+vreq range_req 0 pwl(0 0 {t_fast} 0 {t_fast+10n} {dvdd} {t_light} {dvdd} {t_light+10n} 0)
+abridge_in [rst_n range_req bias_ok] [rst_d req_d ok_d] to_logic
+* one threshold: a band between in_low and in_high doubles a slow edge
+.model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2}
+actrl [clk_d rst_d req_d ok_d] [range_d ready_d] ctrl
+* outputs 30 ns after their clock edge, more than the run's 20 ns step: d_cosim then sends each
+* change without cutting back an analog step that Icarus has already passed (docs/failures)
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/avelo_ctrl_cosim.vvp"] delay=30n
+abridge_out [range_d ready_d] [range_l ready] to_volts
+.model to_volts dac_bridge out_low=0 out_high={dvdd}
+xbuf range_l range_drive dvdd ctrl_buffer
 rrange range_drive range 1k
 
 * TONES
@@ -24,17 +45,18 @@ esn sn ref sig 0 -0.5
 xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
-.save v(avdd) v(dvdd) v(range) v(sig) v(outp) v(outn)
+.save v(avdd) v(dvdd) v(range) v(ready) v(sig) v(outp) v(outn)
 .control
 set num_threads=1
 tran 10n 255u 0 20n
 let avdd = v(avdd)
 let dvdd = v(dvdd)
 let range = v(range)
+let ready = v(ready)
 let vin = v(sig)
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat avdd dvdd range vin vout
+wrdata func.dat avdd dvdd range ready vin vout
 .endc
 .end

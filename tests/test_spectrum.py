@@ -137,29 +137,100 @@ def test_margin_without_columns_fails():
 
 # FUNC WINDOWS
 
-def func_run(ripple=(0.01, 0.02, 0.01), gain=(1.0, 1.0, 1.0)):
-    """Power-up in light-load, fast from 135 us, light-load from 150 us; known tones in each."""
+READY_AT = (71e-6, 140e-6, 200e-6)   # reset released at 21 us + 50 us; 5 us after 135 us; 50 us after 150 us
+
+
+def func_run(ripple=(0.01, 0.02, 0.01), gain=(1.0, 1.0, 1.0), ready_at=READY_AT):
+    """Power-up in light-load, fast from 135 us, light-load from 150 us; known tones in each, and ready
+    rising at ready_at in each segment (None: not at all) and falling at each change."""
     time = jittered_time(260e-6, 5e-9)
     avdd = np.minimum(time / 20e-6, 1.0) * 3.3
     dvdd = np.minimum(time / 20e-6, 1.0) * 1.2
     fast = (time >= 135e-6) & (time < 150e-6)
     level = np.where(fast, dvdd, 0.0)
     segment = np.where(time < 135e-6, 0, np.where(fast, 1, 2))
+    ends = np.take(np.array([135e-6, 150e-6, np.inf]), segment)
+    rises = np.take(np.array([np.inf if at is None else at for at in ready_at]), segment)
+    ready = np.where((time >= rises) & (time < ends), dvdd, 0.0)
     f0 = np.where(fast, 1e6, 100e3)
     vin = 0.3 * np.sin(2 * math.pi * f0 / 5 * time) + 0.3 * np.sin(2 * math.pi * 10 * f0 * time)
     scale = np.take(np.array(gain), segment)
     residue = np.take(np.array(ripple), segment)
     vout = scale * 0.3 * np.sin(2 * math.pi * f0 / 5 * time) + scale * 0.3 * residue * np.sin(2 * math.pi * 10 * f0 * time)
-    return {"time": time, "avdd": avdd, "dvdd": dvdd, "range": level, "vin": vin, "vout": vout}
+    return {"time": time, "avdd": avdd, "dvdd": dvdd, "range": level, "ready": ready, "vin": vin, "vout": vout}
 
 
-def test_func_windows_follow_the_range_pin():
+def test_func_windows_open_at_ready():
     windows = post.func_windows(func_run())
     assert [window[0] for window in windows] == ["light0", "fast1", "light2"]
-    assert windows[0][1] == pytest.approx(79.8e-6, abs=1e-8)
-    assert windows[1][1] == pytest.approx(140e-6, abs=1e-7)
-    assert windows[2][1] == pytest.approx(200e-6, abs=1e-7)
+    assert [window[1] for window in windows] == pytest.approx(READY_AT, abs=1e-8)
+    assert windows[0][2] - windows[0][1] == pytest.approx(50e-6)
+    assert windows[1][2] - windows[1][1] == pytest.approx(5e-6)
     assert windows[1][3] == pytest.approx(200e3) and windows[1][4] == pytest.approx(10e6)
+
+
+def test_func_later_ready_moves_the_window():
+    windows = post.func_windows(func_run(ready_at=(80e-6, 142.5e-6, 205e-6)))
+    assert [window[1] for window in windows] == pytest.approx((80e-6, 142.5e-6, 205e-6), abs=1e-8)
+
+
+def test_func_ready_before_power_is_not_a_window():
+    run = func_run()
+    run["ready"] = np.where(run["time"] < 10e-6, 1.2, run["ready"])
+    assert post.func_windows(run)[0][1] == pytest.approx(READY_AT[0], abs=1e-8)
+
+
+@pytest.mark.parametrize("ready_at, name", [
+    ((None, 140e-6, 200e-6), "light segment"),
+    ((71e-6, None, 200e-6), "fast segment"),
+    ((71e-6, 140e-6, None), "light segment"),
+])
+def test_func_without_ready_rise_fails(ready_at, name):
+    with pytest.raises(spectrum.WaveformError, match=f"ready does not rise in the {name}"):
+        post.func_windows(func_run(ready_at=ready_at))
+
+
+def test_func_ready_held_through_a_change_fails():
+    run = func_run()
+    run["ready"] = np.where(run["time"] >= 140e-6, run["dvdd"], run["ready"])
+    with pytest.raises(spectrum.WaveformError, match="ready does not rise in the light segment"):
+        post.func_windows(run)
+
+
+@pytest.mark.parametrize("ready_at, name", [
+    ((71e-6, 137.5e-6, 200e-6), "fast"),
+    ((71e-6, 140e-6, 175e-6), "light"),
+])
+def test_func_ready_before_its_settling_count_fails(ready_at, name):
+    with pytest.raises(spectrum.WaveformError, match=f"after the change to {name}, before its settling"):
+        post.func_windows(func_run(ready_at=ready_at))
+
+
+def test_func_ready_just_inside_its_tolerance_passes():
+    # the range pin crosses after the controller's clock edge; ready counts from that edge
+    windows = post.func_windows(func_run(ready_at=(71e-6, 139.98e-6, 199.8e-6)))
+    assert [window[1] for window in windows] == pytest.approx((71e-6, 139.98e-6, 199.8e-6), abs=1e-8)
+
+
+def test_func_window_past_the_segment_fails():
+    with pytest.raises(spectrum.WaveformError, match="too short"):
+        post.func_windows(func_run(ready_at=(71e-6, 146e-6, 200e-6)))
+
+
+def test_func_ready_never_rising_fails(capsys):
+    run = func_run()
+    run["ready"] = 0 * run["ready"]
+    write_case("func.dat", run)
+    assert post.main(["post", "func", str(CASES)]) == 1
+    assert "ready never rises" in capsys.readouterr().err
+
+
+def test_func_without_ready_column_fails(capsys):
+    run = func_run()
+    del run["ready"]
+    write_case("func.dat", run)
+    assert post.main(["post", "func", str(CASES)]) == 1
+    assert "no ready column" in capsys.readouterr().err
 
 
 def test_func_ripple_and_gain_in_each_window():
@@ -185,7 +256,7 @@ def test_func_passes_with_unity_gain(capsys):
 def test_func_needs_both_ranges():
     run = func_run()
     run["range"] = 0 * run["range"]
-    with pytest.raises(spectrum.WaveformError):
+    with pytest.raises(spectrum.WaveformError, match="both ranges"):
         post.func_windows(run)
 
 

@@ -128,7 +128,7 @@ was re-centred on it at tt, and with the off slices' common-source pull-up it is
 extracted). The crossings of the specification's ranges (`make crossings`) meet
 every row. Still open, and listed in `signoff/pending` with reasons:
 
-- the model of the filter's errors and noise (row model_f3db), and the range controller's flow (the slack and routing rows); avelo_ctrl (rtl/avelo_ctrl.sv) meets its Icarus bench and reset test (`signoff sim signoff/avelo.toml ctrl_bench ctrl_reset`), but until it runs in func by d_cosim, func toggles `range` from the bench and opens each window a fixed settling time after the change (50 us to light-load, 5 us to fast); clk's range is not yet stated in the pins;
+- the model of the filter's errors and noise (row model_f3db), and the range controller's flow (the slack and routing rows); avelo_ctrl (rtl/avelo_ctrl.sv) meets its Icarus bench and reset test (`signoff sim signoff/avelo.toml ctrl_bench ctrl_reset`) and drives `range` in the func run by d_cosim, where each window opens at ready's rise (run at tt and slow by `signoff sim`, docs/runs.md; not yet at fast nor in a whole `signoff run`); clk's range is not yet stated in the pins;
 - the planted faults of the bias resistor and of the light-load count are entries in `signoff/avelo.toml`, not yet through a whole `signoff run`;
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);

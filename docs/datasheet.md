@@ -49,7 +49,7 @@ Supply-good thresholds over the whole cube; CI's run of commit 4061705 on a clea
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
 | bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (supply-good, schematic) |
-| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 100 cycles after a change to fast and 1000 after a change to light-load or a rise of bias_ok, sized for clk at 20 MHz, and passes its Icarus bench at 1 and 20 MHz (ctrl_bench, failures = 0); it is not yet connected to the filter in a run, and its flow is not run |
+| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 100 cycles after a change to fast and 1000 after a change to light-load or a rise of bias_ok, sized for clk at 20 MHz, and passes its Icarus bench at 1 and 20 MHz (ctrl_bench, failures = 0); in the func run it drives `range` by d_cosim, and ready rises 5.00 us after the change to fast and 50.00 us after the change to light-load (signoff sim at tt and slow, extracted); its flow is not run |
 
 ## Operating conditions
 
@@ -149,12 +149,15 @@ temperature the threshold's static rise spans 2.21 to 2.94 V (supply-good, schem
 the window from 2.25 V to the least supply; at the three corners and the four crossings it stays
 inside it.
 
-The range-change settling time is not measured as a figure yet. The func bench changes the range
-from light-load to fast and back, and opens each window 5 us after a change to fast and 50 us
-after a change to light-load. In those windows the passband gain at f0/5 is -0.021 to +0.012 dB at
-tt and -0.060 to +0.044 dB at every corner, and the ripple at 10 f0 over the signal is 0.61 to
-0.65% at tt and 0.44 to 0.81% at every corner (limit 3%; CI, extracted). avelo_ctrl's counts give
-these settling times at a 20 MHz clk, and longer at a slower one.
+The range-change settling time is not measured as a figure yet. The func bench requests light-load,
+fast and light-load again; avelo_ctrl, in the run by d_cosim at a 20 MHz clk, drives `range` and
+raises ready 5.00 us after the change to fast and 50.00 us after the change to light-load, and
+each window opens at ready's rise. In those windows the passband gain at f0/5 is -0.005 to
++0.012 dB at tt and -0.056 to -0.054 dB at slow, and the ripple at 10 f0 over the signal is 0.61
+to 0.62% at tt and 0.44 to 0.84% at slow (limit 3%; signoff sim, extracted; docs/runs.md). The
+fast corner has not run with the controller; with the bench's fixed windows before it, CI gave
+-0.060 to +0.044 dB and 0.44 to 0.81% at every corner. avelo_ctrl's counts give these settling
+times at a 20 MHz clk, and longer at a slower one.
 
 ## Area
 
@@ -183,7 +186,7 @@ The conventional against the swapped connection's THD comes from the model's run
 ## Not yet measured
 
 - Every model figure: the cutoff's agreement with the transistors, and the topology comparison.
-- The range controller's flow (timing and routing), and the controller acting in a run of the filter.
+- The range controller's flow (timing and routing), and the func run with the controller at the fast corner and in CI.
 - Light-load THD and supply current; the range-change settling time as a figure of its own.
 - The mismatch sweep at the slow and fast corners, and on the extracted cell at every corner.
 - Offset sigma of the fast range as a signoff figure, over all 30 samples.

@@ -76,6 +76,35 @@ bias resistor at 114.7 um, repaired avelo_bias): ripple 0.25 to 0.68% over the t
 (limit 3%), passband gain -0.015 to -0.004 dB. The same run of startup at tt, slow and fast met
 the startup row (20.1 us at most) and every bias_ok row.
 
+## func with avelo_ctrl in the run
+
+`signoff sim signoff/avelo.toml func --corner tt --out build/mine/func_tt` and, at the same time
+on a second core, `signoff sim signoff/avelo.toml func --corner slow --out build/mine/func_slow`
+(extracted integrator cell, the other blocks on their schematics; ngspice 45, one thread each).
+avelo_ctrl (rtl/avelo_ctrl.sv, counts 100 and 1000) runs in the deck by d_cosim from
+build/cosim/avelo_ctrl_cosim.vvp, clocked at 20 MHz (a d_osc), reset released at 21 us. range_req
+comes from the bench (fast at 135 us, light-load at 150 us); bias_ok comes from the filter; range
+drives the filter's pin through two standard-cell-sized inverters on dvdd and 1 kohm (edges of
+0.08 to 0.11 ns); avelo.post opens each window at ready's rise in each range segment.
+
+| corner | window | opens at ready's rise | after the range pin's change | ripple | gain |
+|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | light0 | 71.16 us | (count from reset's release) | 0.6051% | +0.0122 dB |
+| tt | fast1 | 140.16 us | 5.00 us | 0.6200% | -0.0054 dB |
+| tt | light2 | 200.16 us | 50.00 us | 0.6051% | +0.0122 dB |
+| slow (ss, wcs, 2.7 V, -40 C) | light0 | 71.16 us | (count from reset's release) | 0.4403% | -0.0557 dB |
+| slow | fast1 | 140.16 us | 5.00 us | 0.8371% | -0.0543 dB |
+| slow | light2 | 200.16 us | 50.00 us | 0.4403% | -0.0557 dB |
+
+Rows function_tt and function (at most 3%) and function_gain_tt and function_gain (0.5 dB) are
+met at both corners. Each run took 20 minutes (1,195 s at tt, 1,186 s at slow, wall clock, two
+runs at once with other work on the machine); the fast corner was not run, nor a whole
+`signoff run`. bias_ok rose during the supply ramp at both corners, before reset's release, so the
+first light-load count ran from the release. Two earlier runs at tt did not give figures: with an
+analog clock the run passed signoff's 30-minute limit (docs/failures/func-clock-cost.md), and with
+d_cosim's 1 ns output delay ngspice reported time reversal in Icarus and the run was void
+(docs/failures/func-cosim-time-reversal.md).
+
 ## Crossings
 
 `make crossings JOBS="-j 8"` (sweeps/crossings.toml) at commit 4061705, with the off slices'
