@@ -362,3 +362,11 @@ With the light-load benches on `optran 0 0 0 20n 15u 10u` (docs/failures/operati
 |---|---|
 | `signoff sim signoff/avelo.toml cmfb_slow --corner slow --samples 0 --at vdd=2.7 --at temp=-40` | M 89.87 deg at 26.1 kHz, O 90.12 deg at 51.8 kHz (89.86 and 89.95 deg with 30 us) |
 | `signoff sim signoff/avelo.toml ac_slow --corner fast --samples 0 --at vdd=3.6 --at temp=125` | 108.16 kHz, stopband -41.6 dB |
+
+## The bias-resistor fault in the model
+
+On a copy with tests/faults/bias_resistor.patch applied (R1 to R4 of avelo_bias at half their
+length), `signoff sim signoff/avelo.toml model --corner tt --at vdd=3.3 --at temp=27`, extracted:
+the model's fast-range cutoff is 1.826 MHz (0.944 MHz without the patch) with gm 39.06 uS a gm
+(20.5 uS without), and it still lies 0.037% from the transistors' ac on the same copy. The fault
+moves the model's figure with the transistors, so f3db_fast catches it and model_f3db does not.
