@@ -12,7 +12,7 @@ test that holds it and its status now. Figures are from the schematic unless a l
 | DR-3 | offset_fast_sigma, offset_slow_sigma (stretch); cmfb_slow; noise_slow run | built (slices switch tail, sinks and sources); in CI's run of 4061705 (extracted) the light-load offset sigma is 16.5 mV at tt over 30 samples and the fast one was not measured (one sample stopped on 'timestep too small'; the other 29 give 5.40 mV), both above the 5 mV stretch limit; cmfb_slow met; light-load noise 259 uV recorded in docs/runs.md |
 | DR-4 | thd_fast at every point; idd_fast | met on the extracted cell in CI's run of 4061705: THD -56.2 dB at worst (slow, -40 C, 2.7 V), -76.7 dB at best; idd 94.7 uA at tt |
 | DR-5 | margin_fast (least Vds - Vdsat of the output stacks and tails, slice 1, under the THD drive), `make margins` on the schematic at every point | recorded in docs/runs.md: 0.058 V least, on the output integrator's PMOS source (slow, -40 C, 2.7 V); every stack stays in saturation |
-| DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); both circuit faults are [[fault]] entries: the start-up gate (caught in CI's run of 4061705) and the bias resistor at half its length (on a patched copy at tt: ac_fast 1.83 MHz, and the model's cutoff 1.826 MHz, 0.037% from the transistors; docs/runs.md) |
+| DR-6 | startup's zero-current start; the two circuit faults | the zero-current start is judged in startup (met); both circuit faults are [[fault]] entries: the start-up gate (caught in CI's run of 4061705) and the bias resistor at half its length, aimed at the own row f3db_fast_tt (f3db_fast's window at tt, no mismatch: one run, where f3db_fast's 120 runs took 13 minutes of a CI run, against DR-11's short rows); on a patched copy at tt ac_fast gives 1.83 MHz and the model's cutoff 1.826 MHz, 0.037% from the transistors (docs/runs.md) |
 | DR-7 | power_order run; ctrl_bench | analog side met (docs/runs.md): bias_ok low without avdd, light-load held without dvdd; ready waits for bias_ok in ctrl_bench (bias_ok late after dvdd and clk, and dropping out, failures = 0, Icarus); avelo_ctrl not yet in a transistor run (pending avelo_ctrl) |
 | DR-8 | func (light-load, fast, light-load; every window judged), avelo_ctrl in the run by d_cosim | avelo_ctrl drives range and each window opens at ready's rise, which avelo.post also fails when earlier than 99% of the settling time: ripple 0.61 and 0.62 % at tt, 0.44 and 0.84 % at slow, gain within 0.06 dB (`signoff sim signoff/avelo.toml func --corner tt` and `--corner slow`, extracted; docs/runs.md) |
 | DR-9 | model_f3db at all 12 points | met: the model takes gm with its phase, go, Cz and the grounded and bridging input capacitances from block runs of the extracted cell at each point, 0.008 to 0.042% from the transistors (docs/model.md) |
