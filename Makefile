@@ -92,9 +92,12 @@ model: netlists layout
 
 # MISMATCH SWEEP of the cutoff, outside CI (results in docs/runs.md)
 # each corner at its own supply and temperature, as in signoff/avelo.limits.toml; a part runs with
-# e.g. CORNERS=tt SAMPLES=20 NETLIST=schematic JOBS="-j 2"
+# e.g. CORNERS=tt SAMPLES=20 NETLIST=schematic JOBS="-j 2"; beside them the model's own sweep
+# (model_ac_fast, model_ac_slow: both integrators drawn apart) with MODEL_SAMPLES, 0 for none, whose
+# python3 needs scipy (PYTHON=.venv/bin/python3)
 CORNERS ?= tt slow fast
 SAMPLES ?= 200
+MODEL_SAMPLES ?= 100
 NETLIST ?= extracted
 mismatch: netlists layout
 	@case "$(NETLIST)" in extracted) flag= ;; schematic) flag=--schematic ;; \
@@ -111,8 +114,17 @@ mismatch: netlists layout
 		signoff sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag \
 			--out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
 		tail -n 4 build/mismatch/$$corner.txt; \
+		if [ "$(MODEL_SAMPLES)" != 0 ]; then \
+			rm -rf build/mismatch/$${corner}_model; \
+			echo "== $$corner: signoff sim signoff/avelo.toml $(JOBS) model_ac_fast model_ac_slow --corner $$corner --samples $(MODEL_SAMPLES) $$at $$flag"; \
+			PATH="$(dir $(shell command -v $(PYTHON))):$$PATH" signoff sim signoff/avelo.toml $(JOBS) \
+				model_ac_fast model_ac_slow --corner $$corner --samples $(MODEL_SAMPLES) $$at $$flag \
+				--out build/mismatch/$${corner}_model > build/mismatch/$${corner}_model.txt 2>&1 || status=1; \
+			tail -n 4 build/mismatch/$${corner}_model.txt; \
+		fi; \
 	done; \
-	$(PYTHON) -m avelo.mismatch build/mismatch --samples $(SAMPLES) --corners $(subst $(comma), ,$(CORNERS)) \
+	$(PYTHON) -m avelo.mismatch build/mismatch --samples $(SAMPLES) --model-samples $(MODEL_SAMPLES) \
+		--corners $(subst $(comma), ,$(CORNERS)) \
 		> build/mismatch/summary.md || status=1; \
 	cat build/mismatch/summary.md; exit $$status
 

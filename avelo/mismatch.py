@@ -5,11 +5,15 @@ import statistics
 import sys
 from pathlib import Path
 
-# bench: (figure, unit of the table, scale from the printed unit)
+# bench: (figure, unit of the table, scale from the printed unit, the run's log)
 BENCHES = {
-    "ac_fast": ("f3db_hz", "kHz", 1e-3),
-    "ac_slow": ("f3db_hz", "kHz", 1e-3),
+    "ac_fast": ("f3db_hz", "kHz", 1e-3, "run.log"),
+    "ac_slow": ("f3db_hz", "kHz", 1e-3, "run.log"),
+    "model_ac_fast": ("f3db_hz", "kHz", 1e-3, "command.log"),
+    "model_ac_slow": ("f3db_hz", "kHz", 1e-3, "command.log"),
 }
+TRANSISTORS = ("ac_fast", "ac_slow")
+MODEL = {"ac_fast": "model_ac_fast", "ac_slow": "model_ac_slow"}   # the model's own sweep of each bench
 CORNERS = ("tt", "slow", "fast")
 
 
@@ -41,7 +45,7 @@ def read_figure(log, name):
 
 def read_samples(folder, bench, samples):
     """Sample number to its value, None (failed) or absent (not run), from one corner's sweep folder."""
-    figure = BENCHES[bench][0]
+    figure, _, _, log = BENCHES[bench]
     runs = Path(folder) / "spec" / bench
     if not runs.is_dir():
         raise SweepError(f"no run folder {runs}")
@@ -56,7 +60,7 @@ def read_samples(folder, bench, samples):
             raise SweepError(f"{run}: sample {number} is outside 1 to {samples}")
         if number in found:
             raise SweepError(f"{runs} holds sample {number} twice (more than one point)")
-        found[number] = read_figure(run / "run.log", figure)
+        found[number] = read_figure(run / log, figure)
     return found
 
 
@@ -99,7 +103,7 @@ def table(rows):
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for bench, corner, summary in rows:
-        _, unit, scale = BENCHES[bench]
+        _, unit, scale, _ = BENCHES[bench]
 
         def shown(value):
             return "" if value is None else f"{value * scale:.4g}"
@@ -118,10 +122,14 @@ def main(argv):
     parser.add_argument("folder", help="the sweep's folder, one sub-folder a corner")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--corners", nargs="+", choices=CORNERS, required=True)
-    parser.add_argument("--benches", nargs="+", choices=sorted(BENCHES), default=list(BENCHES))
+    parser.add_argument("--benches", nargs="+", choices=TRANSISTORS, default=list(TRANSISTORS))
+    parser.add_argument("--model-samples", type=int, default=0,
+                        help="the model's own sweep of each bench, in the corner's folder CORNER_model")
     options = parser.parse_args(argv[1:])
     if options.samples < 2:
         parser.error("--samples must be 2 or more")
+    if options.model_samples == 1 or options.model_samples < 0:
+        parser.error("--model-samples must be 0 (no model sweep), or 2 or more")
 
     rows = []
     try:
@@ -129,6 +137,10 @@ def main(argv):
             for bench in options.benches:
                 found = read_samples(Path(options.folder) / corner, bench, options.samples)
                 rows.append((bench, corner, summarise(found, options.samples)))
+                if options.model_samples:
+                    found = read_samples(Path(options.folder) / f"{corner}_model", MODEL[bench],
+                                         options.model_samples)
+                    rows.append((MODEL[bench], corner, summarise(found, options.model_samples)))
     except SweepError as error:
         print(f"avelo.mismatch: {error}", file=sys.stderr)
         return 1

@@ -72,18 +72,20 @@ def port_wiring(cells):
 
 # PREDICTIONS
 
-def filter_model(ports, loads, frequency):
-    """The biquad with both cells' parameters taken at frequency, and Cm from its own run."""
+def filter_model(ports, loads, frequency, ports_o=None):
+    """The biquad with both cells' parameters taken at frequency, and Cm from its own run; integrator O
+    is the same cell unless its own run ports_o is given."""
     cell = blocks.integrator(ports, frequency)
-    return bq.Biquad(M=cell, O=cell, Cm=blocks.capacitance_cm(ports, frequency), Cadc=loads["Cadc"],
+    other = cell if ports_o is None else blocks.integrator(ports_o, frequency)
+    return bq.Biquad(M=cell, O=other, Cm=blocks.capacitance_cm(ports, frequency), Cadc=loads["Cadc"],
                      Cw_in=loads["Cw_in"], Cw_M=loads["Cw_M"], Cw_out=loads["Cw_out"], Rs=loads["Rs"])
 
 
-def predicted_cutoff(ports, loads, start):
+def predicted_cutoff(ports, loads, start, ports_o=None):
     """f3db with the parameters taken at the cutoff itself."""
     frequency = start
     for _ in range(ITERATIONS):
-        model = filter_model(ports, loads, frequency)
+        model = filter_model(ports, loads, frequency, ports_o)
         cutoff = bq.cutoff(model)
         if abs(cutoff - frequency) < 1e-6 * frequency:
             return cutoff, model

@@ -23,6 +23,7 @@ PROBE_VD = 0.02                    # the differential step that reads gm against
 VCM = 1.0
 
 RANGES = {"fast": "{dvdd}", "slow": "0"}
+PAIR = ("m_", "o_")        # integrators M and O in the mismatch run
 
 
 # DECK
@@ -75,26 +76,7 @@ def deck(header, netlist, range_name, cm_instance, noise):
         "option noopiter",
     ]
 
-    # one ac run a driven port pair, each with its own operating point; each analysis starts with no
-    # plot left, so that one that fails leaves no vectors for the table to be written from
-    for driven in PORTS:
-        lines.append("destroy all")
-        for port in PORTS:
-            level = 0.5 if port == driven else 0
-            lines.append(f"alter v{port}p acmag={level}")
-            lines.append(f"alter v{port}n acmag={-level}")
-        lines.append(f"ac dec {AC_POINTS} {AC_START_HZ:g} {AC_STOP_HZ:g}")
-        lines.append("let hz = real(frequency)")
-        names = ["hz"]
-        for port in PORTS:
-            lines.append(f"let y{port}{driven} = -(i(v{port}p) - i(v{port}n))")
-            lines.append(f"let y{port}{driven}_re = real(y{port}{driven})")
-            lines.append(f"let y{port}{driven}_im = imag(y{port}{driven})")
-            names += [f"y{port}{driven}_re", f"y{port}{driven}_im"]
-        if driven == "x":
-            lines.append("let cm = imag(-i(vcm_test)) / (2 * pi * hz)")
-            names.append("cm")
-        lines.append(f"wrdata ac_{driven}.dat {' '.join(names)}")
+    lines += ac_runs([""], "imag(-i(vcm_test)) / (2 * pi * hz)")
 
     if noise:
         lines += [
@@ -127,6 +109,82 @@ def deck(header, netlist, range_name, cm_instance, noise):
     return "\n".join(lines) + "\n"
 
 
+def pair_deck(header, netlist, range_name, cm_instance):
+    """The mismatch run's deck for one range: both integrators M and O on one avelo_bias, avelo_cbias
+    and avelo_ls, wired as in avelo_core, each its own mismatch draw, and Cm's two capacitors; ac only.
+    Both cells' same port pair is driven at once: at no mismatch the differential drive leaves the
+    shared nodes still, so the cells do not see each other."""
+    lines = [
+        f"* avelo_integ pair run, {range_name} range",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        f"vrange range_drive 0 {RANGES[range_name]}",
+        "rrange range_drive range 1k",
+        f"vcm vcm 0 {VCM}",
+        "",
+        "* REFERENCES",
+        "xbias avdd 0 dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias",
+        "xcbias avdd 0 ib_cb vbpc vbnc avelo_cbias",
+        "xls avdd 0 dvdd range en en_b avelo_ls",
+        "",
+        "* PORTS, each pair held at vcm by sources that read its current",
+    ]
+    for cell in PAIR:
+        lines += [f"v{cell}{port}{side} {cell}{port}{side} vcm dc 0 ac 0" for port in PORTS for side in "pn"]
+    lines += [
+        "xint_m avdd 0 m_xp m_xn m_yp m_yn m_zp m_zn en en_b ib_ma ib_mb ib_mc vcm vbpc vbnc cm_m cm_m avelo_integ",
+        "xint_o avdd 0 o_xp o_xn o_yp o_yn o_zp o_zn en en_b ib_oa ib_ob ib_oc vcm vbpc vbnc cm_o cm_o avelo_integ",
+        "",
+        "* Cm's two capacitors alone",
+        "vcm_test_p cm_test_p 0 dc 0 ac 1",
+        "vcm_test_n cm_test_n 0 dc 0 ac 1",
+        f"xcm_test_p cm_test_p 0 {cm_instance}",
+        f"xcm_test_n cm_test_n 0 {cm_instance}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option noopiter",
+    ]
+    lines += ac_runs(PAIR, "(imag(-i(vcm_test_p)) + imag(-i(vcm_test_n))) / (4 * pi * hz)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_runs(cells, cm):
+    """One ac run a driven port pair, each with its own operating point, the same pair driven in every
+    cell (prefix) at once; cm is the expression of Cm's capacitance, written into each cell's x table.
+    Each analysis starts with no plot left, so that one that fails leaves no vectors for a table."""
+    lines = []
+    for driven in PORTS:
+        lines.append("destroy all")
+        for cell in cells:
+            for port in PORTS:
+                level = 0.5 if port == driven else 0
+                lines.append(f"alter v{cell}{port}p acmag={level}")
+                lines.append(f"alter v{cell}{port}n acmag={-level}")
+        lines.append(f"ac dec {AC_POINTS} {AC_START_HZ:g} {AC_STOP_HZ:g}")
+        lines.append("let hz = real(frequency)")
+        if driven == "x":
+            lines.append(f"let cm = {cm}")
+        for cell in cells:
+            names = ["hz"]
+            for port in PORTS:
+                y = f"{cell}y{port}{driven}"
+                lines.append(f"let {y} = -(i(v{cell}{port}p) - i(v{cell}{port}n))")
+                lines.append(f"let {y}_re = real({y})")
+                lines.append(f"let {y}_im = imag({y})")
+                names += [f"{y}_re", f"{y}_im"]
+            if driven == "x":
+                names.append("cm")
+            lines.append(f"wrdata {cell}ac_{driven}.dat {' '.join(names)}")
+    return lines
+
+
 # READING
 
 @dataclass
@@ -146,23 +204,23 @@ class PortAdmittance:
                              np.interp(math.log(frequency), lf, values.imag)) for key, values in self.y.items()}
 
 
-def read_admittance(folder):
-    """The three ac runs' tables."""
+def read_admittance(folder, cell=""):
+    """The three ac runs' tables of one cell (its prefix in a pair run)."""
     y = {}
     frequency = cm = None
     for driven in PORTS:
-        names = ["hz"] + [f"y{port}{driven}_{part}" for port in PORTS for part in ("re", "im")]
+        names = ["hz"] + [f"{cell}y{port}{driven}_{part}" for port in PORTS for part in ("re", "im")]
         if driven == "x":
             names.append("cm")
-        columns = spice.table(folder / f"ac_{driven}.dat", names)
+        columns = spice.table(folder / f"{cell}ac_{driven}.dat", names)
         if frequency is None:
             frequency = columns["hz"]
         elif len(columns["hz"]) != len(frequency) or not np.allclose(columns["hz"], frequency):
-            raise ModelError(f"ac_{driven}.dat has another frequency grid than ac_x.dat")
+            raise ModelError(f"{cell}ac_{driven}.dat has another frequency grid than {cell}ac_x.dat")
         if np.any(np.diff(frequency) <= 0):
-            raise ModelError(f"ac_{driven}.dat: frequency does not rise")
+            raise ModelError(f"{cell}ac_{driven}.dat: frequency does not rise")
         for port in PORTS:
-            y[(port, driven)] = columns[f"y{port}{driven}_re"] + 1j * columns[f"y{port}{driven}_im"]
+            y[(port, driven)] = columns[f"{cell}y{port}{driven}_re"] + 1j * columns[f"{cell}y{port}{driven}_im"]
         if driven == "x":
             cm = columns["cm"]
     return PortAdmittance(frequency, y, cm)

@@ -10,17 +10,20 @@ OK_LINE = "f3db_hz             =  1.010817e+06"
 
 
 def sweep(folder, bench, values, corner="tt"):
-    """A corner's sweep folder as signoff sim leaves it: one run log a sample, None for a failed run."""
-    runs = folder / corner / "spec" / bench
+    """A corner's sweep folder as signoff sim leaves it: one run log a sample, None for a failed run;
+    the model's benches in the corner's own model folder, with a command's log."""
+    model = bench.startswith("model_")
+    runs = folder / (f"{corner}_model" if model else corner) / "spec" / bench
+    log = "command.log" if model else "run.log"
     for number, value in enumerate(values, start=1):
         run = runs / f"{corner}_temp_27.0_vdd_3.3_sample_{number}"
         run.mkdir(parents=True)
         if value is None:
-            shutil.copy(CASES / "mismatch_failed.log", run / "run.log")
+            shutil.copy(CASES / "mismatch_failed.log", run / log)
         else:
             text = (CASES / "mismatch_ok.log").read_text()
             assert OK_LINE in text
-            (run / "run.log").write_text(text.replace(OK_LINE, f"f3db_hz             =  {value:.6e}"))
+            (run / log).write_text(text.replace(OK_LINE, f"f3db_hz             =  {value:.6e}"))
     return folder / corner
 
 
@@ -132,3 +135,48 @@ def test_corner_not_run_makes_the_command_fail(tmp_path, capsys):
     sweep(tmp_path, "ac_slow", [90e3, 110e3])
     assert mismatch.main(["mismatch", str(tmp_path), "--samples", "2", "--corners", "tt", "slow"]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_model_rows_stand_beside_their_benches(tmp_path, capsys):
+    sweep(tmp_path, "ac_fast", [0.9e6, 1.1e6])
+    sweep(tmp_path, "ac_slow", [90e3, 110e3])
+    sweep(tmp_path, "model_ac_fast", [0.95e6, 1.05e6, 1.0e6])
+    sweep(tmp_path, "model_ac_slow", [99e3, 101e3, 100e3])
+    assert mismatch.main(["mismatch", str(tmp_path), "--samples", "2", "--model-samples", "3", "--corners", "tt"]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| ac_") or
+            line.startswith("| model_")]
+    assert rows[0].startswith("| ac_fast | tt | 2 | 2 |")
+    assert rows[1] == "| model_ac_fast | tt | 3 | 3 | none | none | 1000 | 50 | 5.00% | 950 | 1050 | kHz |"
+    assert rows[2].startswith("| ac_slow | tt | 2 | 2 |")
+    assert rows[3] == "| model_ac_slow | tt | 3 | 3 | none | none | 100 | 1 | 1.00% | 99 | 101 | kHz |"
+
+
+def test_model_run_without_its_figure_fails(tmp_path, capsys):
+    sweep(tmp_path, "ac_fast", [0.9e6, 1.1e6])
+    sweep(tmp_path, "ac_slow", [90e3, 110e3])
+    sweep(tmp_path, "model_ac_fast", [0.95e6, None])
+    sweep(tmp_path, "model_ac_slow", [99e3, 101e3])
+    assert mismatch.main(["mismatch", str(tmp_path), "--samples", "2", "--model-samples", "2", "--corners", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "| model_ac_fast | tt | 2 | 1 | 2 | none |" in captured.out
+    assert "1 samples failed or did not run" in captured.err
+
+
+def test_model_sweep_not_run_fails(tmp_path, capsys):
+    sweep(tmp_path, "ac_fast", [0.9e6, 1.1e6])
+    sweep(tmp_path, "ac_slow", [90e3, 110e3])
+    assert mismatch.main(["mismatch", str(tmp_path), "--samples", "2", "--model-samples", "2", "--corners", "tt"]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_transistor_log_in_a_model_folder_is_not_read(tmp_path):
+    runs = tmp_path / "tt_model" / "spec" / "model_ac_fast" / "tt_temp_27.0_vdd_3.3_sample_1"
+    runs.mkdir(parents=True)
+    shutil.copy(CASES / "mismatch_ok.log", runs / "run.log")
+    with pytest.raises(mismatch.SweepError, match="command.log"):
+        mismatch.read_samples(tmp_path / "tt_model", "model_ac_fast", 1)
+
+
+def test_one_model_sample_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        mismatch.main(["mismatch", str(tmp_path), "--samples", "2", "--model-samples", "1", "--corners", "tt"])

@@ -60,6 +60,17 @@ def test_double_gm_doubles_the_cutoff():
     assert bq.cutoff(ideal_biquad(cell=ideal_cell(2 * GM))) == pytest.approx(2 * bq.cutoff(ideal_biquad()), rel=1e-6)
 
 
+def test_unequal_cells_give_the_biquad_of_their_own_gm():
+    # 1 / (1 + s Cm/gm_M + s^2 Cm Co/(gm_M gm_O)): w0 from the product, Q from the ratio
+    cell_m, cell_o = ideal_cell(1.2 * GM), ideal_cell(0.9 * GM)
+    model = bq.Biquad(M=cell_m, O=cell_o, Cm=2 * CO, Cadc=CO, Cw_in=0.0, Cw_M=0.0, Cw_out=0.0, Rs=500.0)
+    s = 2j * math.pi * np.array([1e4, 5e5, 1e6, 2e6])
+    expected = 1 / (1 + s * 2 * CO / (1.2 * GM) + s ** 2 * 2 * CO * CO / (1.2 * GM * 0.9 * GM))
+    assert np.allclose(bq.response(model, s.imag / (2 * math.pi)), expected, rtol=1e-9)
+    swapped = bq.Biquad(M=cell_o, O=cell_m, Cm=2 * CO, Cadc=CO, Cw_in=0.0, Cw_M=0.0, Cw_out=0.0, Rs=500.0)
+    assert abs(bq.cutoff(swapped) / bq.cutoff(model) - 1) > 0.05
+
+
 def test_cell_delivers_gm_times_x_less_y_into_z():
     cell = bq.admittance(ideal_cell(), 0.0)
     # current into z's port is minus what the cell delivers to the node
@@ -305,6 +316,80 @@ def test_figure_printed_twice_fails():
         spice.figure("f3db_hz = 1e6\nf3db_hz = 1e6\n", "f3db_hz", "run.log")
     with pytest.raises(ModelError, match="0 times"):
         spice.figure("gain_db = 0\n", "f3db_hz", "run.log")
+
+
+# THE PAIR RUN OF THE MISMATCH SWEEP
+
+def pair_folder(tmp_path, scale_o=2.0, drop=None):
+    """A pair run's tables: M's are the fast block run's, O's the same with every admittance scaled."""
+    folder = tmp_path / "pair"
+    folder.mkdir(parents=True)
+    for driven in "xyz":
+        lines = (CASES / f"model_ac_{driven}.dat").read_text().splitlines()
+        header = lines[0].split()
+        for cell, scale in (("m_", 1.0), ("o_", scale_o)):
+            if f"{cell}ac_{driven}.dat" == drop:
+                continue
+            names = [name if name in ("frequency", "hz", "cm") else cell + name for name in header]
+            rows = [" ".join(f"{float(v) * (scale if name.startswith(cell) else 1):.10e}" for name, v in
+                             zip(names, line.split())) for line in lines[1:]]
+            (folder / f"{cell}ac_{driven}.dat").write_text("\n".join([" ".join(names)] + rows) + "\n")
+    return folder
+
+
+def test_pair_run_reads_each_cell_by_its_prefix(tmp_path):
+    folder = pair_folder(tmp_path)
+    cell_m = blocks.integrator(blocks.read_admittance(folder, "m_"), 1e6)
+    cell_o = blocks.integrator(blocks.read_admittance(folder, "o_"), 1e6)
+    assert cell_m.gm == pytest.approx(20.0e-6, rel=1e-6, abs=0)
+    assert cell_o.gm == pytest.approx(40.0e-6, rel=1e-6, abs=0)
+    assert cell_o.Cz == pytest.approx(2 * cell_m.Cz, rel=1e-6)
+
+
+def test_pair_with_equal_cells_gives_the_single_cell_cutoff(tmp_path):
+    from model import bench
+    folder = pair_folder(tmp_path, scale_o=1.0)
+    loads = dict(Cadc=2e-12, Cw_in=20e-15, Cw_M=40e-15, Cw_out=40e-15, Rs=500.0)
+    cell_m, cell_o = blocks.read_admittance(folder, "m_"), blocks.read_admittance(folder, "o_")
+    single, _ = bench.predicted_cutoff(cell_m, loads, 1e6)
+    pair, model = bench.predicted_cutoff(cell_m, loads, 1e6, cell_o)
+    assert pair == pytest.approx(single, rel=1e-9)
+    # O's own run is used: doubling all of O's admittance moves the cutoff
+    other, _ = bench.predicted_cutoff(cell_m, loads, 1e6, blocks.read_admittance(pair_folder(tmp_path / "o2"), "o_"))
+    assert abs(other / pair - 1) > 0.05
+
+
+def test_pair_run_without_a_table_of_o_fails(tmp_path):
+    folder = pair_folder(tmp_path, drop="o_ac_y.dat")
+    blocks.read_admittance(folder, "m_")
+    with pytest.raises(ModelError, match="cannot read block run table .*o_ac_y.dat"):
+        blocks.read_admittance(folder, "o_")
+
+
+def test_single_cell_tables_are_not_a_pair_run(tmp_path):
+    with pytest.raises(ModelError, match="cannot read block run table .*m_ac_x.dat"):
+        blocks.read_admittance(block_folder(tmp_path), "m_")
+
+
+def test_pair_deck_wires_both_integrators_as_the_core_does():
+    deck = blocks.pair_deck("header.spice", "cells.spice", "slow", "cap_cmim w=54u l=54u m=1")
+    assert "xbias avdd 0 dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias" in deck
+    assert " ib_ma ib_mb ib_mc vcm vbpc vbnc cm_m cm_m avelo_integ" in deck
+    assert " ib_oa ib_ob ib_oc vcm vbpc vbnc cm_o cm_o avelo_integ" in deck
+    assert "vrange range_drive 0 0" in deck
+    for cell in ("m_", "o_"):
+        for driven in "xyz":
+            assert f"wrdata {cell}ac_{driven}.dat hz {cell}yx{driven}_re" in deck
+    assert deck.count("alter vm_xp acmag=0.5") == 1 and deck.count("alter vo_xp acmag=0.5") == 1
+
+
+def test_spread_outside_signoff_fails(monkeypatch):
+    from model import spread
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError, match="SIGNOFF_HEADER is not set"):
+        spread.main(["spread", "fast"])
+    with pytest.raises(ModelError, match="give the range"):
+        spread.main(["spread", "medium"])
 
 
 # RUNS

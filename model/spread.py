@@ -1,0 +1,63 @@
+"""The model's cutoff under mismatch: one sample's draw of both integrators and their references.
+
+python3 -m model.spread fast|slow, through signoff as the command benches model_ac_fast and
+model_ac_slow, once a mismatch sample. The pair run (blocks.pair_deck) holds integrators M and O on
+their shared avelo_bias, avelo_cbias and avelo_ls, each cell its own draw, and Cm's two capacitors;
+the biquad takes M's and O's parameters apart:
+
+    w0 = sqrt(gm_M gm_O / (C_M C_out)),   Q = sqrt(gm_M C_out / (gm_O C_M))
+
+so over the samples the model's cutoff spreads as sigma(f)/f = (1/2) sigma(ln gm_M + ln gm_O - ln C_M
+- ln C_out) to first order. It prints f3db_hz as ac_fast and ac_slow do, with gm_m_us, gm_o_us and
+cm_pf, and exits non-zero when a run or a reading fails.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+from model import ModelError, blocks, spice
+from model.bench import AC_BENCH, CELLS, START_HZ, environment, passives, predicted_cutoff
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in START_HZ:
+        raise ModelError(f"give the range, one of {', '.join(START_HZ)}")
+    range_name = argv[1]
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+
+    try:
+        cells = spice.subcircuits(Path(netlist).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {netlist}: {error.strerror}") from error
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise ModelError(f"{netlist} holds no {', '.join(missing)}")
+    loads = passives(spice.expand(AC_BENCH, cells))
+
+    deck = folder / "pair.sp"
+    deck.write_text(blocks.pair_deck(header, netlist, range_name, loads["cm_instance"]))
+    spice.run(deck.name, folder, "pair.log")
+    cell_m, cell_o = (blocks.read_admittance(folder, cell) for cell in blocks.PAIR)
+
+    cutoff, model = predicted_cutoff(cell_m, loads, START_HZ[range_name], cell_o)
+    figures = {
+        "f3db_hz": cutoff,
+        "gm_m_us": model.M.gm * 1e6,
+        "gm_o_us": model.O.gm * 1e6,
+        "cm_pf": model.Cm * 1e12,
+    }
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

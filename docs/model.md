@@ -186,11 +186,37 @@ x - y approaches the input itself, so the advantage falls to 4 to 18 dB.
 
 ## What the model leaves out
 
-- Mismatch: the block runs and the model carry none, and the model's predicted cutoff spread (the
-  specification's 200-sample sweep) is not built.
+- Mismatch in the bench above: its block runs carry none. The model's own spread of the cutoff is a
+  separate run, below.
 - Even harmonics: the half circuit and the odd F give none; the transistors' THD run shows HD2 of
   -76.6 to -80.0 dB at tt.
 - Distortion from anything but the gm's DC transfer: the output conductance's dependence on the
   z swing, nonlinear capacitance and the CM loop.
 - The light-load cutoff, the THD and the noise are printed but not compared with the transistors
   in CI; the runs above compare them once, at tt.
+
+## The model's cutoff under mismatch
+
+`python3 -m model.spread fast|slow`, the command benches model_ac_fast and model_ac_slow in
+`signoff/avelo.toml`, which no row uses; `make mismatch` runs them over MODEL_SAMPLES mismatch
+samples beside the transistors' 200-sample sweep of ac_fast and ac_slow. Each sample is one pair
+run (`blocks.pair_deck`): integrators M and O on one avelo_bias, avelo_cbias and avelo_ls, wired to
+the references as in avelo_core, each cell its own mismatch draw, and Cm's two capacitors, each its
+own draw too; ac only. Both cells' same port pair is driven at once; with no mismatch the
+differential drive leaves the shared nodes still, and each cell reads as the single block run
+gives it. The biquad then takes M's and O's parameters apart, and Cm as the mean of its two
+capacitors, so that to first order
+
+    w0 = sqrt(gm_M gm_O / (C_M C_out)),   sigma(f3db)/f3db = (1/2) sigma(ln gm_M + ln gm_O - ln C_M - ln C_out)
+
+with the draw of the shared references moving gm_M and gm_O together, and the cells' own draws
+apart. Each run prints f3db_hz, gm_m_us, gm_o_us and cm_pf.
+
+What the pair run leaves out, and what a gap between its sigma and the transistors' therefore
+points at: the ports sit at vcm, so an input offset that moves the filter's nodes off vcm, and the
+CM loop's own draw, do not reach the cells' operating point here; the sides' mismatch of Cm and of
+each gm enters only through their mean.
+
+One run at tt, 3.3 V, 27 C, on the schematic, no mismatch (`signoff sim signoff/avelo.toml
+model_ac_fast --corner tt --samples 0 --schematic`): 1.0059 MHz, gm_M = gm_O = 20.14 uS, Cm
+4.383 pF, beside the transistors' 1.006 MHz there. About 30 s a sample on one core.
