@@ -166,12 +166,8 @@ def run_transistors(folder, header, netlist, filter_text):
     return spice.figure(text, "f3db_hz", "ac_fast.log")
 
 
-def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    temperature = float(environment("SIGNOFF_TEMP"))
-
+def read_cells(netlist):
+    """The point's cells from $SIGNOFF_NETLIST, the ac bench's circuit around them and its passives."""
     try:
         cells = spice.subcircuits(Path(netlist).read_text())
     except OSError as error:
@@ -180,7 +176,23 @@ def main():
     if missing:
         raise ModelError(f"{netlist} holds no {', '.join(missing)}")
     filter_text = spice.expand(AC_BENCH, cells)
-    loads = passives(filter_text)
+    return cells, filter_text, passives(filter_text)
+
+
+def print_figures(figures):
+    """'name = number' lines, for signoff; a figure that is not finite fails the run."""
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {number:.6g}")
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    cells, filter_text, loads = read_cells(netlist)
 
     run_blocks(folder, header, netlist, loads)
     figures = {}
@@ -193,10 +205,7 @@ def main():
     figures["f3db_transistors_hz"] = transistors
     figures["f3db_err_pct"] = 100 * abs(figures["f3db_fast_hz"] - transistors) / transistors
 
-    for name, number in figures.items():
-        if not math.isfinite(number):
-            raise ModelError(f"{name} is not finite")
-        print(f"{name} = {number:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -23,15 +23,18 @@ PROBE_VD = 0.02                    # the differential step that reads gm against
 VCM = 1.0
 
 RANGES = {"fast": "{dvdd}", "slow": "0"}
+# the control block's opening: one thread, tables with their vectors' names, gmin stepping for the op
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noopiter"]
 PAIR = ("m_", "o_")        # integrators M and O in the mismatch run
 
 
 # DECK
 
-def deck(header, netlist, range_name, cm_instance, noise):
-    """The block run's deck for one range; cm_instance holds Cm's own cap_cmim parameters."""
-    lines = [
-        f"* avelo_integ block run, {range_name} range",
+def references(title, header, netlist, range_name, currents):
+    """A block deck's opening: the point's header and cells, supplies, range and vcm, and avelo_bias
+    (its six integrator currents on the nets named), avelo_cbias and avelo_ls."""
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -42,9 +45,17 @@ def deck(header, netlist, range_name, cm_instance, noise):
         f"vcm vcm 0 {VCM}",
         "",
         "* REFERENCES",
-        "xbias avdd 0 dvdd bias_ok ib_a ib_b ib_c ib_u1 ib_u2 ib_u3 ib_cb avelo_bias",
+        f"xbias avdd 0 dvdd bias_ok {currents} ib_cb avelo_bias",
         "xcbias avdd 0 ib_cb vbpc vbnc avelo_cbias",
         "xls avdd 0 dvdd range en en_b avelo_ls",
+    ]
+
+
+def deck(header, netlist, range_name, cm_instance, noise):
+    """The block run's deck for one range; cm_instance holds Cm's own cap_cmim parameters."""
+    lines = references(f"avelo_integ block run, {range_name} range", header, netlist, range_name,
+                       "ib_a ib_b ib_c ib_u1 ib_u2 ib_u3")
+    lines += [
         "rpull1 avdd ib_u1 100k",
         "rpull2 avdd ib_u2 100k",
         "rpull3 avdd ib_u3 100k",
@@ -69,12 +80,7 @@ def deck(header, netlist, range_name, cm_instance, noise):
         "vcm_test cm_test 0 dc 0 ac 1",
         f"xcm_test cm_test 0 {cm_instance}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option noopiter",
-    ]
+    ] + CONTROL
 
     lines += ac_runs([""], "imag(-i(vcm_test)) / (2 * pi * hz)")
 
@@ -114,24 +120,9 @@ def pair_deck(header, netlist, range_name, cm_instance):
     and avelo_ls, wired as in avelo_core, each its own mismatch draw, and Cm's two capacitors; ac only.
     Both cells' same port pair is driven at once: at no mismatch the differential drive leaves the
     shared nodes still, so the cells do not see each other."""
-    lines = [
-        f"* avelo_integ pair run, {range_name} range",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "vavdd avdd 0 {vdd}",
-        "vdvdd dvdd 0 {dvdd}",
-        f"vrange range_drive 0 {RANGES[range_name]}",
-        "rrange range_drive range 1k",
-        f"vcm vcm 0 {VCM}",
-        "",
-        "* REFERENCES",
-        "xbias avdd 0 dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias",
-        "xcbias avdd 0 ib_cb vbpc vbnc avelo_cbias",
-        "xls avdd 0 dvdd range en en_b avelo_ls",
-        "",
-        "* PORTS, each pair held at vcm by sources that read its current",
-    ]
+    lines = references(f"avelo_integ pair run, {range_name} range", header, netlist, range_name,
+                       "ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc")
+    lines += ["", "* PORTS, each pair held at vcm by sources that read its current"]
     for cell in PAIR:
         lines += [f"v{cell}{port}{side} {cell}{port}{side} vcm dc 0 ac 0" for port in PORTS for side in "pn"]
     lines += [
@@ -144,12 +135,7 @@ def pair_deck(header, netlist, range_name, cm_instance):
         f"xcm_test_p cm_test_p 0 {cm_instance}",
         f"xcm_test_n cm_test_n 0 {cm_instance}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option noopiter",
-    ]
+    ] + CONTROL
     lines += ac_runs(PAIR, "(imag(-i(vcm_test_p)) + imag(-i(vcm_test_n))) / (4 * pi * hz)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

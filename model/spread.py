@@ -12,12 +12,11 @@ so over the samples the model's cutoff spreads as sigma(f)/f = (1/2) sigma(ln gm
 cm_pf, and exits non-zero when a run or a reading fails.
 """
 
-import math
 import sys
 from pathlib import Path
 
 from model import ModelError, blocks, spice
-from model.bench import AC_BENCH, CELLS, START_HZ, environment, passives, predicted_cutoff
+from model.bench import START_HZ, environment, predicted_cutoff, print_figures, read_cells
 
 
 def main(argv):
@@ -27,15 +26,7 @@ def main(argv):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
-
-    try:
-        cells = spice.subcircuits(Path(netlist).read_text())
-    except OSError as error:
-        raise ModelError(f"cannot read {netlist}: {error.strerror}") from error
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise ModelError(f"{netlist} holds no {', '.join(missing)}")
-    loads = passives(spice.expand(AC_BENCH, cells))
+    _, _, loads = read_cells(netlist)
 
     deck = folder / "pair.sp"
     deck.write_text(blocks.pair_deck(header, netlist, range_name, loads["cm_instance"]))
@@ -49,10 +40,7 @@ def main(argv):
         "gm_o_us": model.O.gm * 1e6,
         "cm_pf": model.Cm * 1e12,
     }
-    for name, number in figures.items():
-        if not math.isfinite(number):
-            raise ModelError(f"{name} is not finite")
-        print(f"{name} = {number:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
