@@ -101,7 +101,7 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make crossings` | runs once, outside CI, each block's shortest bench at the crossings of the specification's ranges (`sweeps/crossings.toml`; results in `docs/runs.md`) |
 | `make supply-good` | runs, outside CI, the avdd supply-good detector's static thresholds over the whole cube of process, passives and temperature (`sweeps/supply_good.toml`; results in `docs/runs.md`) |
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
-| `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point (CORNERS, SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
+| `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point, and beside them the model's own cutoff over MODEL_SAMPLES (100) samples of both integrators and their references (CORNERS, SAMPLES, MODEL_SAMPLES, NETLIST=extracted or schematic, JOBS; the model needs a Python with scipy, e.g. `PYTHON=.venv/bin/python3`); results in `docs/runs.md` |
 | `make ctrl-flow` | `flow/ctrl_flow.sh`: the range controller avelo_ctrl through the kit's stock OpenROAD flow to detailed routing at 20 MHz, slow and fast corners, 5% derate, printing setup_slack_ns, hold_slack_ns and route_violations (work in build/ctrl_flow; `docs/ctrl.md`) |
 | `make plots` | reruns the datasheet's curves and draws its PNGs (needs a Python with matplotlib, e.g. `PYTHON=.venv/bin/python3`) |
 | `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); needs a Python with scipy, e.g. `PYTHON=.venv/bin/python3`; results in `docs/model.md` |
