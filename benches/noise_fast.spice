@@ -14,6 +14,8 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
+* ngspice's noise analysis does not run with KLU, the solver every other bench takes
+option sparse
 * operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
 * transient from a 5 us supply ramp (docs/failures/operating-point.md)
 optran 0 0 0 20n 10u 5u

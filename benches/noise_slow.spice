@@ -14,6 +14,8 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
+* ngspice's noise analysis does not run with KLU, the solver every other bench takes
+option sparse
 * operating point in light-load: a 15 us transient from a 10 us supply ramp; Newton and gmin
 * stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
 optran 0 0 0 20n 15u 10u

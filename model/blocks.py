@@ -23,8 +23,10 @@ PROBE_VD = 0.02                    # the differential step that reads gm against
 VCM = 1.0
 
 RANGES = {"fast": "{dvdd}", "slow": "0"}
-# the control block's opening: one thread, tables with their vectors' names, gmin stepping for the op
-CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noopiter"]
+# the control block's opening: one thread, tables with their vectors' names, gmin stepping for the op,
+# and the Sparse solver, since ngspice's noise analysis does not run with KLU (the point's header asks KLU)
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noopiter",
+           "option sparse"]
 PAIR = ("m_", "o_")        # integrators M and O in the mismatch run
 
 

@@ -116,3 +116,40 @@ the whole run instead of 52 s), and one from the wells of the input pairs with t
 slice 1, the CM amplifiers, the fold nodes and the outputs in 36; the wells with only one or
 two of those groups (five subsets tried) fail again. The wells of slices 2 to 10 carry names made from their coordinates, so such a
 nodeset is not kept in a bench.
+
+**CI over its two hours again.** The CI run of the commit before the model's bench was stopped at
+7200 s in its faults check, after the whole spec check. Each transient operating point on the
+extracted cell was solved with ngspice's default Sparse 1.3 solver, which the runs' statistics
+showed spending about 30% of the analysis in matrix reorder, factor and solve (cmfb_fast at tt,
+125 C, 3.6 V: 160 s, of which factor 38 s and solve 9 s, for 9696 Newton iterations on 14,377
+equations).
+
+Trials, each deck from `signoff sim` at tt and run alone in ngspice (extracted), six at a time
+on the 8 cores:
+
+| change | ac_fast, 27 C, 3.3 V | ac_slow, 27 C, 3.3 V, sample 1 | cmfb_fast, 125 C, 3.6 V |
+|---|---|---|---|
+| none (Sparse 1.3) | 45 s (earlier trial above) | | 163 s, pm 88.1948 / 88.921 deg |
+| KLU | 30 s, 944.0162 kHz | 41 s, 92.2479 kHz | 125 s, pm 88.1947 / 88.9207 deg |
+| KLU, trtol 50 in the transient op | 20 s, 944.0161 kHz | 35 s, 92.2476 kHz | |
+| KLU, trtol 200 | 17 s, 944.0161 kHz | 33 s, 92.2472 kHz | 91 s, same pm |
+| KLU, trtol 200, 200 ns (fast) or 100 ns (light-load) steps | over 150 s, stopped | 26 s, 92.2470 kHz | over 150 s with 100 ns, stopped |
+| KLU, trtol 1000 | over 150 s, stopped | over 150 s with 100 ns steps, stopped | |
+
+Trtol 200 then failed where it counts: `signoff sim signoff/avelo.toml ac_fast ac_slow --corner
+slow,fast --samples 2 -j 6` left five of the first sixteen ac_fast runs still in their transient
+after 170 to 320 s (runs of 31 to 46 s with KLU alone), and was stopped. A loose step control
+is not kept. Steps of up to 50 ns in light-load, with KLU, gave the same figures as 20 ns to
+0.0001% and no gain (41 to 71 s a run against 38 to 50 s), and are not kept either.
+
+KLU alone, the same command (32 runs, extracted): every run ended; ac_fast 31 to 46 s and
+ac_slow 38 to 50 s a run, with six runs at a time; the cutoffs equal those of the Sparse solver
+at slow, -40 C, 2.7 V (same command on the commit before, samples 1 and 2: 793.929 / 823.494 kHz
+fast and 78.4762 / 81.0650 kHz light-load, against 793.930 / 823.494 and 78.4769 / 81.0661 kHz),
+where the Sparse runs took 40 to 43 s and 59 to 60 s with two at a time. thd_fast at tt, -40 C,
+2.7 V gives -60.937 dB with either solver (151 s Sparse, 134 s KLU).
+
+**Fix.** Every bench takes KLU (`klu` in the configurations' spice options). ngspice's noise
+analysis does not run with KLU ('Noise simulation is not (yet) supported'), so noise_fast,
+noise_slow and the model's block decks set `option sparse` before their first analysis; with it
+noise_fast gives 190.19 uV at tt, 27 C, 3.3 V as before.
