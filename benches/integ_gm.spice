@@ -25,6 +25,9 @@ xint avdd 0 xp xn vcm vcm zp zn en en_b ib_a ib_b ib_c vcm vbpc vbnc cm cm avelo
 
 .control
 set num_threads=1
+* the Sparse solver: with KLU this deck's transient operating point ended in NaN or ran on
+* past 200 s on most points (docs/failures/operating-point.md)
+option sparse
 * operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
 * transient from a 5 us supply ramp (docs/failures/operating-point.md)
 optran 0 0 0 20n 10u 5u

@@ -153,3 +153,12 @@ where the Sparse runs took 40 to 43 s and 59 to 60 s with two at a time. thd_fas
 analysis does not run with KLU ('Noise simulation is not (yet) supported'), so noise_fast,
 noise_slow and the model's block decks set `option sparse` before their first analysis; with it
 noise_fast gives 190.19 uV at tt, 27 C, 3.3 V as before.
+
+**Met again in CI's run of that fix.** integ_gm (avelo_integ alone on its references, 14 of its
+runs) did not end with KLU: at tt, -40 C, 3.6 V its transient operating point ended after 180 s
+in NaN at every node ('Timestep too small; frequency = 0', node xbias.su), and its other runs were
+still in their transient after 100 to 215 s, where a run with Sparse takes about 30 s; those runs
+were stopped. Every other bench of that run gave its figures with KLU.
+
+**Fix.** integ_gm sets `option sparse` too. `signoff sim signoff/avelo.toml integ_gm --corner
+tt,slow,fast -j 4`: 12 of 12 runs ended in 27 to 36 s, gm 17.73 to 22.83 uS.
