@@ -26,11 +26,11 @@ Every figure below is marked by where it comes from:
 
 | run | command | netlist |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 4061705, that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks | extracted |
+| CI | `.ci/run` on a clean clone of commit 50588b0 (the same figures as that of 4061705 wherever both have them), that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks | extracted |
 | plots | `make plots JOBS="-j 2"` at commit 735624f: ac_fast, ac_slow and noise_fast at tt (3.3 V, 27 C); ac_fast and ac_slow at the slow corner, 125 C, 2.7 V and at the fast corner, -40 C, 3.6 V; no mismatch | extracted |
 | mismatch | `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"` at commit 57ff93a: 200 samples of ac_fast and ac_slow at tt, 3.3 V, 27 C | schematic |
 | crossings | `make crossings` at commit 4061705: ss with bcs passives, ff with wcs, tt with each | extracted |
-| offset logs | the vos_mv lines of offset_fast's 30 sample logs in the CI run, one of which stopped; own arithmetic, not a signoff figure | extracted |
+| offset logs | the vos_mv lines of offset_slow's 30 sample logs in the CI run, one of which stopped; own arithmetic, not a signoff figure | extracted |
 | adc_reset | `signoff sim signoff/avelo.toml adc_reset --corner tt` | extracted |
 | noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
 | supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
@@ -38,7 +38,7 @@ Every figure below is marked by where it comes from:
 
 The records of these runs are in Recorded runs (sections Mismatch sweep of the cutoff at tt,
 schematic; Datasheet curves; Crossings; ADC with a resetting sampling capacitor; Light-load noise;
-Supply-good thresholds over the whole cube; CI's run of commit 4061705 on a clean clone).
+Supply-good thresholds over the whole cube; CI's run of commit 50588b0 on a clean clone).
 
 ## Pins
 
@@ -81,7 +81,7 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | THD, 1.2 Vpp at 200 kHz | -76.7 to -56.2 dB (worst slow, -40 C, 2.7 V) | not measured | -45 dB (stretch -55 dB) | CI | extracted |
 | output noise, 1 kHz to 2 MHz | 161 to 229 uV rms (worst fast, 125 C, 2.7 V); 190 uV at tt | 259 uV rms at tt | 250 uV, fast range | CI, plots; noise_slow | extracted; schematic |
 | supply current from avdd, 3.3 V, 27 C | 94.7 uA | not measured | 110 uA, fast range | CI | extracted |
-| output offset sigma, untrimmed, tt | 5.40 mV (29 samples) | 16.5 mV (30 samples) | 5 mV (stretch) | offset logs; CI | extracted |
+| output offset sigma, untrimmed, tt | 5.31 mV (30 samples) | 16.6 mV (29 samples) | 5 mV (stretch) | CI; offset logs | extracted |
 | CM-loop phase margin, node pair M, 2 pF load | 88.1 to 88.3 deg | 89.8 to 89.9 deg | 50 deg | CI | extracted |
 | CM-loop phase margin, node pair O, 2 pF load | 88.7 to 89.3 deg | 89.8 to 90.0 deg | 50 deg | CI | extracted |
 | CM-loop phase margin, outputs unloaded, M and O | 88.1 to 88.4, 78.5 to 80.3 deg | 89.8 to 89.9, 88.9 to 89.2 deg | 45 deg (own rows) | CI | extracted |
@@ -89,9 +89,9 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
 | range-change settling | see below | see below | | CI | extracted |
 
-The offset of the fast range is 5.40 mV over the 29 samples that ran: the 30th stopped on
+The light-load offset is 16.6 mV over the 29 samples that ran: the 30th stopped on
 'timestep too small' at the range pin's node during the supply ramp, so signoff gave no figure for
-the row. The light-load offset misses the 5 mV stretch aim because one slice carries that range
+the row (16.48 mV over all 30 in the CI run of 4061705, on the Sparse solver). The light-load offset misses the 5 mV stretch aim because one slice carries that range
 alone. THD and supply current have no light-load bench.
 
 ## Response, noise and mismatch
@@ -156,10 +156,9 @@ The range-change settling time is not measured as a figure yet. The func bench r
 fast and light-load again; avelo_ctrl, in the run by d_cosim at a 20 MHz clk, drives `range` and
 raises ready 5.00 us after the change to fast and 50.00 us after the change to light-load, and
 each window opens at ready's rise. In those windows the passband gain at f0/5 is -0.005 to
-+0.012 dB at tt and -0.056 to -0.054 dB at slow, and the ripple at 10 f0 over the signal is 0.61
-to 0.62% at tt and 0.44 to 0.84% at slow (limit 3%; signoff sim, extracted; docs/runs.md). The
-fast corner has not run with the controller; with the bench's fixed windows before it, CI gave
--0.060 to +0.044 dB and 0.44 to 0.81% at every corner. avelo_ctrl's counts give these settling
++0.012 dB at tt, -0.056 to -0.054 dB at slow and +0.026 to +0.044 dB at fast, and the ripple at
+10 f0 over the signal is 0.61 to 0.62% at tt, 0.44 to 0.84% at slow and 0.44 to 0.81% at fast
+(limit 3%; CI, extracted; docs/runs.md). avelo_ctrl's counts give these settling
 times at a 20 MHz clk, and longer at a slower one.
 
 ## Area
@@ -201,7 +200,6 @@ has the table by point.
 ## Not yet measured
 
 - The model's predicted cutoff spread from mismatch (the model carries no mismatch).
-- The func run with the controller at the fast corner (run at tt and slow only).
 - Light-load THD and supply current; the range-change settling time as a figure of its own.
 - The mismatch sweep at the slow and fast corners, and on the extracted cell at every corner.
-- Offset sigma of the fast range as a signoff figure, over all 30 samples.
+- Offset sigma of the light-load range as a signoff figure, over all 30 samples.

@@ -279,6 +279,43 @@ so the spec check ran close to the 8 cores' bound (5,720 s). The light-load benc
 transient operating point (since 4611f0c) and the fault's rerun (402 s against 204 s) make it
 longer than the run of 36c9b7a.
 
+## CI's run of commit 50588b0 on a clean clone
+
+`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores and nothing else running:
+4214 s in all. `signoff run signoff/avelo.toml` ended SIGNOFF PASS (spec 3737 s, 31 of 31 items;
+faults 421 s, 3 of 3 caught: the start-up gate, the bias resistor through f3db_fast_tt, the
+light-load count through ctrl_bench), and `signoff run signoff/avelo_integ.toml` ended SIGNOFF PASS
+(DRC, LVS, extraction, integ_gm, the layout fault; about 45 s). Its table is the README's. Every
+figure the two runs share equals that of the run of 4061705 to the table's digits: 0.746 to
+1.220 MHz and 73.3 to 118.6 kHz with mismatch, THD -56.2 dB at worst, noise 229.1 uV at worst, the
+CM loops' margins. New in this run: model_f3db 0.008 to 0.042% at its 12 points; avelo_ctrl's rows
+(failures 0, unknown outputs 0, setup slack 39.21 ns, hold slack 0.118 ns, no routing violation);
+func with avelo_ctrl by d_cosim at every corner, each window opened at ready's rise:
+
+| corner | light0 ripple, gain | fast1 ripple, gain | light2 ripple, gain |
+|---|---|---|---|
+| tt | 0.6051%, +0.0122 dB | 0.6201%, -0.0053 dB | 0.6051%, +0.0122 dB |
+| slow | 0.4403%, -0.0557 dB | 0.8370%, -0.0535 dB | 0.4403%, -0.0557 dB |
+| fast | 0.8102%, +0.0441 dB | 0.4423%, +0.0261 dB | 0.8102%, +0.0442 dB |
+
+Windows open at 71.16, 140.16 and 200.16 us at every corner, 5.00 us and 50.00 us after the range
+pin's change (post.log of each func run).
+
+Stretch rows: thd_fast_stretch met (-56.2 dB); offset_fast_sigma missed, 5.31 mV over 30 samples;
+offset_slow_sigma not measured, since sample 15 at tt stopped on 'timestep too small' at the range
+pin's node 3.9 us into the supply ramp. The other 29 samples' vos_mv, read from their run.log,
+give a sigma of 16.6 mV (own arithmetic on signoff's run folders, not a signoff figure).
+
+Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds):
+ac_slow 5,570 (120 runs), ac_fast 4,987 (121, with f3db_fast_tt's), cmfb_noload 3,484 (12),
+func 2,792 (3, about 900 to 990 s each with their post), offset_slow 2,400 (30), cmfb_slow 2,091, thd_fast 1,559,
+cmfb_fast 1,498, model 1,191 (12), startup 1,155, offset_fast 1,139, noise_fast 550, integ_gm 229,
+ctrl_flow 57, idd_fast 47; about 28,700 in all, against about 45,800 in the run of 4061705. The
+cut comes from KLU (docs/failures/operating-point.md) and from the light-load operating points'
+15 us transient in place of 30 us. An earlier CI run of ea146c2, the same but integ_gm on KLU,
+gave the same figures for every other row; its integ_gm runs did not end and were stopped, and it
+ended SIGNOFF FAIL on integ_gm_sign.
+
 ## The off slices' common-source pull-up (extracted cell)
 
 With MCSU in every slice and every light-load bench on a 30 us transient operating point

@@ -158,7 +158,13 @@ noise_fast gives 190.19 uV at tt, 27 C, 3.3 V as before.
 runs) did not end with KLU: at tt, -40 C, 3.6 V its transient operating point ended after 180 s
 in NaN at every node ('Timestep too small; frequency = 0', node xbias.su), and its other runs were
 still in their transient after 100 to 215 s, where a run with Sparse takes about 30 s; those runs
-were stopped. Every other bench of that run gave its figures with KLU.
+were stopped. Every other row of that run was met with the same figures as before KLU; of the
+stretch rows' runs, offset_slow's sample 15 at tt stopped on 'timestep too small' at the range
+pin's node during the supply ramp, as offset_fast's sample 25 had with Sparse in the run of 4061705.
 
 **Fix.** integ_gm sets `option sparse` too. `signoff sim signoff/avelo.toml integ_gm --corner
 tt,slow,fast -j 4`: 12 of 12 runs ended in 27 to 36 s, gm 17.73 to 22.83 uS.
+
+CI's run of 50588b0, with integ_gm on Sparse: SIGNOFF PASS for both configurations in 4214 s;
+the spec check's runs add up to about 28,700 core-seconds against about 45,800 in the run of
+4061705 (docs/runs.md).
