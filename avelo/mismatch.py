@@ -43,6 +43,10 @@ def read_figure(log, name):
     return value
 
 
+# the run folder of a point without a sample: corner, temperature and supply, nothing after them
+NOMINAL_RUN = r"[a-z]+_temp_-?[0-9.]+_vdd_[0-9.]+"
+
+
 def read_samples(folder, bench, samples):
     """Sample number to its value, None (failed) or absent (not run), from one corner's sweep folder."""
     figure, _, _, log = BENCHES[bench]
@@ -52,6 +56,8 @@ def read_samples(folder, bench, samples):
 
     found = {}
     for run in runs.iterdir():
+        if re.fullmatch(NOMINAL_RUN, run.name):
+            continue            # a row's run at the point without mismatch (f3db_fast_tt), not a sample
         match = re.fullmatch(r".+_sample_(\d+)", run.name)
         if not match:
             raise SweepError(f"{run} is not a sample's run folder")

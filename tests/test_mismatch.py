@@ -71,6 +71,21 @@ def test_sample_beyond_the_count_fails(tmp_path):
         mismatch.read_samples(corner, "ac_fast", 2)
 
 
+def test_run_without_mismatch_beside_the_samples_is_not_one(tmp_path):
+    corner = sweep(tmp_path, "ac_fast", [1e6, 2e6])
+    nominal = corner / "spec" / "ac_fast" / "tt_temp_27.0_vdd_3.3"
+    nominal.mkdir()
+    (nominal / "run.log").write_text((CASES / "mismatch_ok.log").read_text())
+    assert mismatch.read_samples(corner, "ac_fast", 2) == {1: pytest.approx(1e6), 2: pytest.approx(2e6)}
+
+
+def test_garbled_run_folder_name_fails(tmp_path):
+    corner = sweep(tmp_path, "ac_fast", [1e6, 1e6])
+    (corner / "spec" / "ac_fast" / "tt_temp_27.0_vdd_3.3_sampel_3").mkdir()
+    with pytest.raises(mismatch.SweepError, match="not a sample's run folder"):
+        mismatch.read_samples(corner, "ac_fast", 2)
+
+
 # SUMMARY
 
 def test_known_values_give_mean_and_sigma(tmp_path):

@@ -145,7 +145,7 @@ with reasons:
 - the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
 - the CI time, 70 minutes on 8 cores, above its 30-minute aim;
 - the two stretch offset rows, unmet (the light-load one not measured in CI, one sample stopped on 'timestep too small');
-- the mismatch sweep at the slow and fast corners, and the datasheet's items that wait for it.
+- the mismatch sweep at the slow and fast corners, and the datasheet's items that wait for it; at tt, extracted, 200 samples give a cutoff sigma of 2.28% (fast) and 2.36% (light-load), which the model's own sweep predicts as 2.41% and 2.35% (`make mismatch CORNERS=tt`, docs/runs.md).
 
 The datasheet, a first draft, is `docs/datasheet.md`. Runs kept outside CI (power-up order, light-load noise, crossings, stack margins, the operating-point trials) are in `docs/runs.md`; design failures with their causes and fixes are in `docs/failures/`; the design review and its status are in `docs/design_review.rst` and `docs/review.md`.
 

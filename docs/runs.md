@@ -338,6 +338,41 @@ O 88.91 to 89.18 deg.
 ac_slow with its mismatch samples at slow and fast (`signoff sim signoff/avelo.toml ac_slow
 --corner slow,fast -j 5`, 80 runs, extracted): 73.3 to 118.6 kHz, every operating point reached.
 
+## Mismatch sweep of the cutoff at tt, extracted, with the model's
+
+`make mismatch CORNERS=tt JOBS="-j 8" PYTHON=/work/venv/bin/python3` at commit 5a9f6f7, that is
+`signoff sim signoff/avelo.toml -j 8 ac_fast ac_slow --corner tt --samples 200 --at vdd=3.3 --at
+temp=27` (extracted avelo_integ in both instances, KLU) and `signoff sim signoff/avelo.toml -j 8
+model_ac_fast model_ac_slow --corner tt --samples 100 --at vdd=3.3 --at temp=27` (the model's pair
+runs on the same extracted netlist). Fixed seeds from signoff. The make target's summary, `python3
+-m avelo.mismatch`, first stopped on the nominal run folder that the own row f3db_fast_tt adds to
+the sweep ('is not a sample's run folder'); it now passes over a folder named for the point alone
+(with a test), and was run again by hand on the same folders:
+
+| bench | corner | samples | ran | failed | mean | sigma | sigma/mean | least | greatest |
+|---|---|---|---|---|---|---|---|---|---|
+| ac_fast | tt, 3.3 V, 27 C | 200 | 200 | none | 942.4 kHz | 21.52 kHz | 2.28% | 895.4 kHz | 1005 kHz |
+| model_ac_fast | tt, 3.3 V, 27 C | 100 | 100 | none | 943.7 kHz | 22.71 kHz | 2.41% | 875.3 kHz | 1010 kHz |
+| ac_slow | tt, 3.3 V, 27 C | 200 | 200 | none | 92.03 kHz | 2.172 kHz | 2.36% | 86.75 kHz | 98.36 kHz |
+| model_ac_slow | tt, 3.3 V, 27 C | 100 | 100 | none | 92.28 kHz | 2.166 kHz | 2.35% | 84.73 kHz | 98.14 kHz |
+
+- Extracted, the sigma in percent is close to the schematic's (2.36% and 2.41% below), as expected,
+  and every sample stays inside the rows' limits with a wide margin (the least are 38% and 33%
+  above the lower limits at this point).
+- The model's pair runs predict the transistors' sigma within 6% of itself in fast range
+  (2.41% against 2.28%) and to 0.4% in light-load (2.35% against 2.36%), with its mean within
+  0.3% of theirs. Its gm spread (gm_M 0.487 uS, gm_O 0.491 uS sigma on 20 uS, from signoff's
+  print) against Cm's (0.0006 pF on 4.38 pF) says the spread is the transconductors' and their
+  references', not the capacitors'.
+- The sigma is still above the 1% the cutoff budget assumes (docs/failures/cutoff-mismatch-spread.md).
+
+Time: 31 minutes for the 400 transistor runs and 22 minutes for the 200 model runs, on 8 cores
+with nothing else running. The histogram docs/avelo_mismatch.png is drawn from this run
+(`PYTHONPATH=. python3 tools/plots.py mismatch build/mismatch docs/avelo_mismatch.png`).
+
+Not run: the slow and fast corners (800 transistor and 400 model runs, about 1.8 hours of the
+8 cores).
+
 ## Mismatch sweep of the cutoff at tt, schematic
 
 `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"`, that is `signoff sim
