@@ -116,7 +116,7 @@ about 45 s. That is above the 30-minute aim (pending: ci_time). The spec check i
 cores: its runs add up to about 28,700 core-seconds, of which the 240 mismatch ac runs take
 10,560, the CM-loop benches (four ac analyses each, every one after its own transient operating
 point) 7,070, func's three runs 2,790 and the 60 offset runs of the stretch rows 3,540
-(docs/runs.md). Every bench runs on ngspice's KLU solver except the noise analyses and integ_gm
+(docs/runs.md). Every bench in CI runs on ngspice's KLU solver except the noise analyses and integ_gm
 (docs/failures/operating-point.md); no point, corner or sample is dropped to save time.
 
 ## Layout

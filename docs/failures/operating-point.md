@@ -149,7 +149,11 @@ fast and 78.4762 / 81.0650 kHz light-load, against 793.930 / 823.494 and 78.4769
 where the Sparse runs took 40 to 43 s and 59 to 60 s with two at a time. thd_fast at tt, -40 C,
 2.7 V gives -60.937 dB with either solver (151 s Sparse, 134 s KLU).
 
-**Fix.** Every bench takes KLU (`klu` in the configurations' spice options). ngspice's noise
+**Fix.** Every bench of the two CI configurations takes KLU (`klu` in signoff/avelo.toml's and
+signoff/avelo_integ.toml's spice options). The sweeps outside CI (sweeps/crossings.toml,
+sweeps/supply_good.toml) keep Sparse, on which their recorded runs were made; the recorded
+benches of signoff/avelo.toml that no row uses (margin_fast, power_order, adc_reset) have not
+been run with KLU. ngspice's noise
 analysis does not run with KLU ('Noise simulation is not (yet) supported'), so noise_fast,
 noise_slow and the model's block decks set `option sparse` before their first analysis; with it
 noise_fast gives 190.19 uV at tt, 27 C, 3.3 V as before.
