@@ -95,8 +95,8 @@ N 1160 160 1160 230 {}
 C {lab_wire.sym} 1160 200 0 0 {name=l2 lab=tb}
 T {PAIRS A and B
 zp and zn each against vcm;
-w=3u l=4u at 1.25 uA, Vov 0.4 V:
-linear over +-0.35 V; gm 4.4 uS
+w=3u l=4u at 1.2 uA, Vov 0.3 V at tt:
+steered fully at +-0.42 V; gm 6.8 uS
 sets the CM loop's unity gain;
 bulk on the tail: no body effect} 20 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 260 0 0 {name=MA1 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

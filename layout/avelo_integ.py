@@ -132,17 +132,23 @@ def land(cell, x, y):
     box(cell, MET[3], x - 0.1, y - 0.15, x + 0.1, y + 0.15)
 
 # SLICE TILE: avelo_gm_slice, 22 devices, P half left and N half right, mirrored
-TW, TH = 43.0, 31.6
+# signal lanes: each differential pair side by side between two avss shield lanes, so both sides
+# have the same neighbours, in a band just above the input pair where the tile has only mirrored
+# metal below; the PMOS rows sit above the band
+LANE_PITCH = 1.5
+BAND = [round(14.0 + k * LANE_PITCH, 2) for k in range(10)]   # S xp xn S yp yn S zn zp S
+RISE = round(BAND[-1] + 1.3 - 17.3, 2)                        # the PMOS rows' shift above the band
+TW, TH = 43.0, round(31.6 + RISE, 2)
 XC = TW / 2
-Y_PTAP, Y_N1, Y_N2, Y_ISL, Y_P1, Y_P2, Y_NTAP = 0.4, 2.2, 6.9, 13.14, 17.3, 25.1, 29.4
+Y_PTAP, Y_N1, Y_N2, Y_ISL = 0.4, 2.2, 6.9, 13.14
+Y_P1, Y_P2, Y_NTAP = (round(y + RISE, 2) for y in (17.3, 25.1, 29.4))
 def chan(yrow, w, n):
     """metal2 tracks of the channel above a row of height w"""
     return [yrow + w + 1.14 + 0.5 * k for k in range(n)]
 C1, C2, C3, C4, C5 = chan(Y_N1, 1, 5), chan(Y_N2, 1, 8), chan(Y_ISL, 0.6, 5), chan(Y_P1, 2, 9), chan(Y_P2, 1, 4)
-# signal lanes (A then B), 1.6 um at least from any other lane: inputs x (p of gm_a, n of gm_b)
-# together, outputs y apart from them, zp and zn at the two ends
-SIGNAL_LANES = {"zn": [8.7], "p": [14.3, 26.1], "n": [20.0, 16.3], "zp": [31.2]}
-SHIELD_Y = 18.15                              # an avss lane between the x and y lanes, fed from the risers
+# the lanes of each port (A then B): p is xp of gm_a and yn of gm_b, n is yp of gm_a and xn of gm_b
+SIGNAL_LANES = {"p": [BAND[1], BAND[5]], "n": [BAND[4], BAND[2]], "zn": [BAND[7]], "zp": [BAND[8]]}
+SHIELD_Y = [BAND[0], BAND[3], BAND[6], BAND[9]]   # avss lanes fed from the risers
 HALF = {-1: dict(f="fp", s="sp", z="zn", a="ap", i="p"), 1: dict(f="fn", s="sn", z="zp", a="an", i="n")}
 
 def place(cell, kind, w, l, ng, inner, y, side, nets, gate, dummy, bars=None):
@@ -153,7 +159,7 @@ def place(cell, kind, w, l, ng, inner, y, side, nets, gate, dummy, bars=None):
     x = XC - inner - width if side < 0 else XC + inner
     return Dev(cell, kind, w, l, ng, x, y, nets if side < 0 else nets[::-1], gate, XC, bars, dummy)
 
-def slice_tile(name, dummy=False):
+def slice_tile(name, dummy=False, gm="a"):
     t = ly.create_cell(name)
     X = lambda dx: XC + dx
     ports = {}
@@ -218,10 +224,9 @@ def slice_tile(name, dummy=False):
         # C2: switch, cascode
         track(t, C2[0], [stub(t, mw.pin(h["s"]), C2[0]), X(s * 7.6)])
         track(t, C2[1], [stub(t, mc.pin(h["f"]), C2[1]), X(s * 7)])
-        yz = C2[2] if s < 0 else C2[3]
+        yz = C2[2]
         track(t, yz, [stub(t, mc.pin(h["z"]), yz), X(s * 16)])
         column(t, X(s * 16), [yz, C5[0]])                        # zn, zp
-        wire(t, 3, X(s * 16), yz, X(s * 16), SIGNAL_LANES[h["z"]][0])  # on to its lane
         land(t, X(s * 16), SIGNAL_LANES[h["z"]][0])
         xs["avss"].append(stub(t, mw.pin("avss"), C2[4]))
         xs["en"].append(stub(t, mw.gpin(), C2[5]))
@@ -230,9 +235,10 @@ def slice_tile(name, dummy=False):
         track(t, C3[0], [stub(t, mi.pin(h["f"]), C3[0]), X(s * 7)])
         gx, gy = mi.gpin()
         ya, yb = SIGNAL_LANES[h["i"]]
+        yl = ya if gm == "a" else yb                            # up to its own gm's lane only
         via(t, gx, gy, 2, 3)
-        wire(t, 3, gx, gy, gx, max(ya, yb))                      # over the pair's well and the tail
-        land(t, gx, max(ya, yb))
+        wire(t, 3, gx, gy, gx, yl)
+        land(t, gx, yl)
         ports[h["i"]] = [(gx, ya), (gx, yb)]
         # C5: PMOS sources and cascodes
         wire(t, 2, mk.pin(h["a"])[0], mk.ylo, ms.pin(h["a"])[0], ms.ylo)
@@ -287,17 +293,20 @@ def slice_tile(name, dummy=False):
                  avdd=[(X(-5), C5[1])], en=[(X(-0.62), C2[5]), (X(-0.62), C2[6])], en_b=[(xb, C4[3]), (xb, C4[4])])
     return t, ports
 
-TILE, TILE_PORTS = slice_tile("avelo_gm_slice")
+# one tile for each gm: they differ only in the lane that each input gate column reaches
+TILES = {gm: slice_tile(f"avelo_gm_slice_{gm}", gm=gm) for gm in "ab"}
+TILE_PORTS = TILES["a"][1]
 DUMMY, DUMMY_PORTS = slice_tile("avelo_gm_dummy", dummy=True)
 
 # ROWS for the bias devices and the CMFB: devices left to right, each terminal stubbed up to
 # its net's metal2 track in the channel above the row
 def row(cell, x, y, devs, tracks, gap=1.0):
-    """devs: (kind, w, l, ng, nets, gate) or ("ntap1", length, net); returns the tracks' y,
+    """devs: (kind, w, l, ng, nets, gate) or ("ntap1", length, net); tracks bottom first, nets
+    that share one (apart along x) named together as "a b"; returns the tracks' y,
     the x of every stub on each track, and the right end"""
     hmax = max(v[1] / v[3] if len(v) == 6 else 1.0 for v in devs)
-    ty = {n: y + hmax + 1.14 + 0.5 * k for k, n in enumerate(tracks)}
-    xs = {n: [] for n in tracks}
+    ty = {n: y + hmax + 1.14 + 0.5 * k for k, group in enumerate(tracks) for n in group.split()}
+    xs = {n: [] for n in ty}
     for v in devs:
         if v[0] == "gap":
             x += v[1]
@@ -373,12 +382,12 @@ LANES = {}
 for net, pts in TILE_PORTS.items():
     names = {"en": ["en", "avdd2"], "en_b": ["en_b", "avss2"]}.get(net, [net] if len(pts) == 1 else [net + "_a", net + "_b"])
     LANES.update({n: y for n, (x, y) in zip(names, pts)})
-LANES["shield"] = SHIELD_Y
+LANES.update({f"shield{k}": y for k, y in enumerate(SHIELD_Y)})
 
 def array_row(top, y0, tiles):
     """tiles: None for a dummy, else (gm, first); the first slice has en at avdd and en_b at avss"""
     for k, kind in enumerate(tiles):
-        cell, pts = (DUMMY, DUMMY_PORTS) if kind is None else (TILE, TILE_PORTS)
+        cell, pts = (DUMMY, DUMMY_PORTS) if kind is None else TILES[kind[0]]
         tr = pya.DTrans(pya.DTrans.M90, pya.DVector((k + 1) * TW, y0)) if k % 2 else pya.DTrans(pya.DVector(k * TW, y0))
         top.insert(pya.DCellInstArray(cell.cell_index(), tr))
         for net, p in pts.items():
@@ -400,9 +409,10 @@ def riser(top, x, y, y1, rows, lanes, name=None, stack=True):
         label(top, 5, x, y1, name)
 
 # CMFB: avelo_cmfb in three rows. Loads mirrored about the centre (X D Y D X): the output diode
-# beside the mirror, the signal diode at the ends; the two input pairs interdigitated A B B A in
-# wells on their tails; tails A and B interleaved around the reference, the CM sources at the
-# ends. A device more goes into its row's list, with its nets in the row's tracks.
+# beside the mirror, the signal diode at the ends; the two input pairs MA1 MA2 MB2 MB1, sensing
+# devices at the ends and reference devices in the middle on one centroid, each pair in a well on
+# its tail; tails A and B interleaved around the reference, the CM sources at the ends. A device
+# more goes into its row's list, with its nets in the row's tracks.
 CW, CH = 176.0, 21.3
 N1 = ("nmosHV", 1, 4, 1)
 MX, MY, MD = N1 + (["avss", "nx"], "nx"), N1 + (["avss", "vcm_ctl"], "nx"), N1 + (["avss", "vcm_ctl"], "vcm_ctl")
@@ -410,20 +420,22 @@ P2 = ("pmosHV", 2, 4, 1)
 TA, TB, MR = P2 + (["avdd", "ta"], "ibias"), P2 + (["avdd", "tb"], "ibias"), P2 + (["avdd", "ibias"], "ibias")
 MS = ("pmosHV", 2.1, 4, 1, ["avdd", "vcm_ctl"], "ibias")
 P3 = ("pmosHV", 3, 4, 1)
-XP = 65.8                                     # the pairs' row, centred over the loads
+XP = 68.86                                    # the pairs' row, centred over the loads between the
+                                              # gaps of the tails' row where the z ports rise
 CMFB_ROWS = [
     # x, y, devices, tracks (bottom first)
     (1.0, 2.2, [MX] * 4 + [MD] * 9 + [MY] * 3 + [MD] * 9 + [MX] * 4, ["avss", "nx", "vcm_ctl"]),
-    (XP, 6.0, [("ntap1", 1.0, "ta"), P3 + (["ta", "nx"], "zp"), ("gap", 2.2),              # MA1
-               P3 + (["tb", "nx"], "zn"), P3 + (["tb", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "tb"), ("gap", 2.2),  # MB1 MB2
-               P3 + (["ta", "vcm_ctl"], "vcm"), ("ntap1", 1.0, "ta")],                     # MA2
-     ["ta", "tb", "nx", "vcm_ctl", "zp", "vcm", "zn"]),
+    (XP, 6.0, [("ntap1", 1.0, "ta"), P3 + (["ta", "nx"], "zp"), P3 + (["vcm_ctl", "ta"], "vcm"),   # MA1 MA2
+               ("gap", 2.2),
+               P3 + (["tb", "vcm_ctl"], "vcm"), P3 + (["nx", "tb"], "zn"), ("ntap1", 1.0, "tb")],   # MB2 MB1
+     ["zp zn", "ta", "tb", "nx", "vcm_ctl", "vcm"]),
     (32.2, 13.8, [MS] * 3 + [TA, TB, TA, TB, TB, MR, MR, TA, TA, TB, TA, TB] + [MS] * 3,
      ["avdd", "ibias", "ta", "tb", "vcm_ctl"]),
 ]
-CMFB_WELLS = [(XP, XP + 6.68), (XP + 9.88, XP + 23.24), (XP + 26.44, XP + 34.12)]  # input pair wells: Activ's x ranges
+CMFB_WELLS = [(XP, XP + 12.36), (XP + 15.56, XP + 27.92)]  # input pair wells: Activ's x ranges
+# zp and zn rise from short tracks at the two ends of the pairs' row, mirrored about its centre
 CMFB_COLS = {"avss": 165.5, "nx": 166, "vcm_ctl": 167, "ta": 168, "tb": 169, "avdd": 170, "ibias": 171,
-             "zp": 172, "vcm": 173, "zn": 174}
+             "vcm": 173, "zp": XP - 3.08, "zn": XP + 31.0}
 
 def cmfb(name):
     c = ly.create_cell(name)
@@ -436,7 +448,7 @@ def cmfb(name):
     ty = {}
     for x, y, devs, nets in CMFB_ROWS:
         t, xs, _ = row(c, x, y, devs, nets)
-        tracks(c, t, xs, {n: [CMFB_COLS[n]] for n in nets})
+        tracks(c, t, xs, {n: [CMFB_COLS[n]] for n in t})
         for n, yt in t.items():
             ty.setdefault(n, []).append(yt)
     for n, x in CMFB_COLS.items():
@@ -474,7 +486,7 @@ XCM = XR / 2 - CW / 2
 top.insert(pya.DCellInstArray(BIAS.cell_index(), pya.DTrans(pya.DVector(0, YB))))
 top.insert(pya.DCellInstArray(BIAS.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(XR, YB))))
 top.insert(pya.DCellInstArray(CMFB.cell_index(), pya.DTrans(pya.DVector(XCM, YC))))
-SUPPLY = {"avss": ["avss", "avss2", "shield"], "avdd": ["avdd", "avdd2"]}
+SUPPLY = {"avss": ["avss", "avss2"] + [f"shield{k}" for k in range(len(SHIELD_Y))], "avdd": ["avdd", "avdd2"]}
 for gm, xof in (("a", lambda x: x), ("b", lambda x: XR - x)):
     for n, lanes in (("vgn", [f"vgn_{gm}"]), ("vps", [f"vps_{gm}"]), ("ibias", [f"vpt_{gm}"]), ("vbnc", ["vbnc"]),
                      ("vbpc", ["vbpc"]), ("avss", SUPPLY["avss"]), ("avdd", SUPPLY["avdd"])):

@@ -10,10 +10,10 @@ xint_m avdd avss inp inn outp outn mp mn en en_b ib_ma ib_mb ib_mc vcm vbpc vbnc
 xint_o avdd avss mp mn outp outn outp outn en en_b ib_oa ib_ob ib_oc vcm vbpc vbnc cmo_o cmi_o avelo_integ
 
 * CM PER SIDE
-* 54 um square of MIM gives 4.39 pF; with M's own gate, drain and wire load it makes 2 Co
+* 53 um square of MIM gives 4.23 pF; with M's own gate, drain and wire load it makes 2 Co
 * (Co = 2 pF ADC sampling capacitor + 0.35 pF on the output pair).
-xcm_p mp avss cap_cmim w=54u l=54u m=1
-xcm_n mn avss cap_cmim w=54u l=54u m=1
+xcm_p mp avss cap_cmim w=53u l=53u m=1
+xcm_n mn avss cap_cmim w=53u l=53u m=1
 
 * REFERENCES
 xbias avdd avss dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias
