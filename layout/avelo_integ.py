@@ -148,7 +148,11 @@ def chan(yrow, w, n):
 C1, C2, C3, C4, C5 = chan(Y_N1, 1, 5), chan(Y_N2, 1, 8), chan(Y_ISL, 0.6, 5), chan(Y_P1, 2, 9), chan(Y_P2, 1, 4)
 # the lanes of each port (A then B): p is xp of gm_a and yn of gm_b, n is yp of gm_a and xn of gm_b
 SIGNAL_LANES = {"p": [BAND[1], BAND[5]], "n": [BAND[4], BAND[2]], "zn": [BAND[7]], "zp": [BAND[8]]}
-SHIELD_Y = [BAND[0], BAND[3], BAND[6], BAND[9]]   # avss lanes fed from the risers
+# shield lanes fed from the risers: avss in the band; avdd around and between the two gm's PMOS
+# gate lanes in C4, which must follow avdd
+SHIELD_Y = [BAND[0], BAND[3], BAND[6], BAND[9]]
+AVDD_SHIELD_Y = [C4[2], C4[5], C4[8]]
+EN_B_Y = round(C4[8] + 0.6, 2)                    # en_b's lane above them, then slice 1's avss2
 HALF = {-1: dict(f="fp", s="sp", z="zn", a="ap", i="p"), 1: dict(f="fn", s="sn", z="zp", a="an", i="n")}
 
 def place(cell, kind, w, l, ng, inner, y, side, nets, gate, dummy, bars=None):
@@ -217,7 +221,7 @@ def slice_tile(name, dummy=False, gm="a"):
         # C1: sinks' sources and drains, their gates
         track(t, C1[0], [stub(t, v.pin(h["s"]), C1[0]) for v in (mf1, mf2, mcc)] + [X(s * 7.6)])
         track(t, C1[1], [stub(t, v.pin(h["f"]), C1[1]) for v in (mf1, mf2, mcc)] + [X(s * 7)])
-        xs["vgn"] += [stub(t, mf1.gpin(), C1[2], C1[3] if s < 0 else None), stub(t, mf2.gpin(), C1[2])]
+        xs["vgn"] += [stub(t, mf1.gpin(), C1[2], C1[4] if s < 0 else None), stub(t, mf2.gpin(), C1[2])]
         xs["vcm_ctl"].append(stub(t, mcc.gpin(), C1[4]))
         column(t, X(s * 7.6), [C1[0], C2[0]])                    # sp, sn
         column(t, X(s * 7), [C1[1], C2[1], C3[0]])               # fp, fn
@@ -247,7 +251,10 @@ def slice_tile(name, dummy=False, gm="a"):
         xs["gs5"].append(stub(t, ms.gpin(), C5[2]))
         xs["vbpc"].append(stub(t, mk.gpin(), C5[3]))
         if s < 0:
-            ports.update(vgn=[(xs["vgn"][0], C1[2]), (xs["vgn"][0], C1[3])], vcm_ctl=[(xs["vcm_ctl"][0], C1[4])],
+            # the two gm's bias lanes on either side of a lane between them, so each has the same
+            # neighbours: vgn A, vcm_ctl, vgn B here; avdd, vps A, vpt A, avdd, vpt B, vps B, avdd
+            # in C4
+            ports.update(vgn=[(xs["vgn"][0], C1[2]), (xs["vgn"][0], C1[4])], vcm_ctl=[(xs["vcm_ctl"][0], C1[3])],
                          vbnc=[(xs["vbnc"][0], C2[7])], vbpc=[(xs["vbpc"][0], C5[3])])
     track(t, C1[2], xs["vgn"])
     track(t, C1[4], xs["vcm_ctl"])
@@ -270,9 +277,9 @@ def slice_tile(name, dummy=False, gm="a"):
                      stub(t, mcsu.pin("avdd"), C4[1]), X(-5)])
     track(t, C4[2], [stub(t, mgtu.gpin(), C4[2]), stub(t, mgsu.gpin(), C4[2]), stub(t, mcsu.gpin(), C4[2]), X(-0.62)])
     track(t, C4[4], [stub(t, mt.pin("cs"), C4[4]), stub(t, mcsu.pin("cs"), C4[4])])   # cs to its pull-up
-    xb = stub(t, mgt.gpin(), C4[3], C4[4])
+    xb = stub(t, mgt.gpin(), C4[3], round(EN_B_Y + 0.6, 2))
     track(t, C4[3], [xb, stub(t, mgs.gpin(), C4[3])])
-    for v, net, y0, y1 in ((mgt, "vpt", C4[5], C4[6]), (mgs, "vps", C4[7], C4[8])):
+    for v, net, y0, y1 in ((mgt, "vpt", C4[4], C4[6]), (mgs, "vps", C4[3], C4[7])):
         gx, gy = v.pin(net)
         via(t, gx, gy, 2, 3)
         wire(t, 3, gx, gy, gx, y1)
@@ -290,7 +297,7 @@ def slice_tile(name, dummy=False, gm="a"):
     via(t, X(-5), Y_NTAP + 0.5, 1, 3)
     wire(t, 3, X(-5), C5[1], X(-5), Y_NTAP + 0.5)
     ports.update(zn=[(X(-16), SIGNAL_LANES["zn"][0])], zp=[(X(16), SIGNAL_LANES["zp"][0])], avss=[(X(0), C2[4])],
-                 avdd=[(X(-5), C5[1])], en=[(X(-0.62), C2[5]), (X(-0.62), C2[6])], en_b=[(xb, C4[3]), (xb, C4[4])])
+                 avdd=[(X(-5), C5[1])], en=[(X(-0.62), C2[5]), (X(-0.62), C2[6])], en_b=[(xb, EN_B_Y), (xb, round(EN_B_Y + 0.6, 2))])
     return t, ports
 
 # one tile for each gm: they differ only in the lane that each input gate column reaches
@@ -383,6 +390,7 @@ for net, pts in TILE_PORTS.items():
     names = {"en": ["en", "avdd2"], "en_b": ["en_b", "avss2"]}.get(net, [net] if len(pts) == 1 else [net + "_a", net + "_b"])
     LANES.update({n: y for n, (x, y) in zip(names, pts)})
 LANES.update({f"shield{k}": y for k, y in enumerate(SHIELD_Y)})
+LANES.update({f"avdd_shield{k}": y for k, y in enumerate(AVDD_SHIELD_Y)})
 
 def array_row(top, y0, tiles):
     """tiles: None for a dummy, else (gm, first); the first slice has en at avdd and en_b at avss"""
@@ -486,7 +494,8 @@ XCM = XR / 2 - CW / 2
 top.insert(pya.DCellInstArray(BIAS.cell_index(), pya.DTrans(pya.DVector(0, YB))))
 top.insert(pya.DCellInstArray(BIAS.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(XR, YB))))
 top.insert(pya.DCellInstArray(CMFB.cell_index(), pya.DTrans(pya.DVector(XCM, YC))))
-SUPPLY = {"avss": ["avss", "avss2"] + [f"shield{k}" for k in range(len(SHIELD_Y))], "avdd": ["avdd", "avdd2"]}
+SUPPLY = {"avss": ["avss", "avss2"] + [f"shield{k}" for k in range(len(SHIELD_Y))],
+          "avdd": ["avdd", "avdd2"] + [f"avdd_shield{k}" for k in range(len(AVDD_SHIELD_Y))]}
 for gm, xof in (("a", lambda x: x), ("b", lambda x: XR - x)):
     for n, lanes in (("vgn", [f"vgn_{gm}"]), ("vps", [f"vps_{gm}"]), ("ibias", [f"vpt_{gm}"]), ("vbnc", ["vbnc"]),
                      ("vbpc", ["vbpc"]), ("avss", SUPPLY["avss"]), ("avdd", SUPPLY["avdd"])):
