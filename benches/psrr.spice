@@ -1,0 +1,53 @@
+* psrr: avdd ripple to the differential and to the common-mode output, fast then light-load range,
+* inputs quiet at vcm, the real source and the ADC's load (rig.spice)
+.include ../spice/avelo_filter.spice
+.include rig.spice
+
+.param fast=1
+* RIPPLE ON AVDD
+vavdd avdd 0 dc {vdd} ac 1
+vdvdd dvdd 0 {dvdd}
+vrange range_drive 0 {fast*dvdd}
+rrange range_drive range 1k
+
+* QUIET SOURCE AT VCM
+vref ref 0 1.0
+vsp sp ref dc 0
+vsn sn ref dc 0
+xports ref sp sn inp inn vcm outp outn avelo_ports
+xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
+
+.control
+set num_threads=1
+foreach level 1 0
+  alterparam fast=$level
+  reset
+  * operating point as in ac_fast and ac_slow (docs/failures/operating-point.md): a transient from
+  * a supply ramp, 10 us from 5 us in fast, 15 us from 10 us in light-load; each ac its own
+  if $level eq 1
+    set rng = fast
+    optran 0 0 0 50n 10u 5u
+  else
+    set rng = slow
+    optran 0 0 0 20n 15u 10u
+  end
+  ac dec 40 1k 3Meg
+  * gain from avdd, dB; rejection is its negative
+  let diff_db = db(v(outp,outn)/v(avdd))
+  let cm_db = db((v(outp)+v(outn))/2/v(avdd))
+  set wr_singlescale
+  wrdata psrr_{$rng}.dat diff_db cm_db
+  * least rejection from 1 kHz to 3 MHz
+  meas ac diff_max_db max diff_db from=1e3 to=3e6
+  meas ac cm_max_db max cm_db from=1e3 to=3e6
+  meas ac diff_max_hz max_at diff_db from=1e3 to=3e6
+  meas ac cm_max_hz max_at cm_db from=1e3 to=3e6
+  let psrr_diff = -diff_max_db
+  let psrr_cm = -cm_max_db
+  echo "psrr_diff_{$rng}_db = $&psrr_diff"
+  echo "psrr_cm_{$rng}_db = $&psrr_cm"
+  echo "psrr_diff_{$rng}_at_hz = $&diff_max_hz"
+  echo "psrr_cm_{$rng}_at_hz = $&cm_max_hz"
+end
+.endc
+.end
