@@ -1,0 +1,21 @@
+* portcap swapped: the known answer with xp and xn exchanged
+.subckt other avdd xp
+C0 xn avdd 100f
+.ends other
+.subckt avelo_integ avdd avss xp xn yp yn zp zn en
+X0 zp xp avss avss sg13_hv_nmos w=1u l=1u
+C0 xn avdd 10f
+C1 avdd xp 4f
+C2 xn avss 3f
+C3 xp avss 7f
+C4 xn xp 2f
+C5 xn en 1f
+C6 yp avdd 17f
+C7 yn avdd 52f
+C8 yp avss 37f
+C9 yn avss 6f
+C10 zp avdd 26f
+C11 zn avdd 17f
+C12 zp zn 1.5f
+.ends avelo_integ
+C99 xn avdd 1p
