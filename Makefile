@@ -7,7 +7,7 @@ COSIM := build/cosim/avelo_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model
+.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model portcap
 
 all: netlists
 
@@ -127,6 +127,13 @@ mismatch: netlists layout
 		--corners $(subst $(comma), ,$(CORNERS)) \
 		> build/mismatch/summary.md || status=1; \
 	cat build/mismatch/summary.md; exit $$status
+
+# PORT CAPACITANCES of the extracted integrator by side, from the configuration that the benches
+# simulate it under (results in docs/layout.md)
+portcap: layout
+	@mkdir -p build/portcap
+	signoff extract signoff/avelo.toml avelo_integ --out build/portcap/extract --to build/portcap
+	$(PYTHON) -m avelo.portcap build/portcap/avelo_integ.spice
 
 # DATASHEET PLOTS: the response of both ranges at tt and at the extremes of the cutoff (slow at 125 C,
 # 2.7 V; fast at -40 C, 3.6 V) and the noise density at tt, extracted, no mismatch; the histogram of
