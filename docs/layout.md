@@ -55,3 +55,34 @@ Wiring capacitance of the signal nets, summed from the capacitors of the extract
 Between signal nets: xp to xn 32 fF; every other pair (zp-zn, x to y, x or y to z) 2 fF or less.
 The schematic's wire estimates in avelo_core (60 to 80 fF on the integrator nodes) are below
 these figures.
+
+## Port capacitances by side
+
+`make portcap` at commit 8e02788: `signoff extract signoff/avelo.toml avelo_integ` (C only), then
+`python3 -m avelo.portcap build/portcap/avelo_integ.spice`. This is the netlist that every bench of
+`signoff/avelo.toml` simulates: byte for byte the avelo_integ.spice that a psrr run extracts and
+simulates. Extracted; the layout of `layout/avelo_integ.py` as last changed in commit 4611f0c,
+before the symmetric redraw.
+
+| pair | side | to avdd fF | to avss fF | to the other side fF | total fF |
+|---|---|---|---|---|---|
+| x | xp | 7.0 | 16.4 | 32.2 | 116.8 |
+| x | xn | 7.3 | 45.6 | 32.2 | 108.2 |
+| x | xp - xn | -0.3 | -29.2 |  | 8.6 |
+| y | yp | 17.2 | 37.4 | 1.8 | 119.1 |
+| y | yn | 51.9 | 5.8 | 1.8 | 127.2 |
+| y | yp - yn | -34.8 | 31.7 |  | -8.2 |
+| z | zp | 25.9 | 55.3 | 1.7 | 207.7 |
+| z | zn | 17.1 | 75.4 | 1.7 | 194.7 |
+| z | zp - zn | 8.7 | -20.1 |  | 13.0 |
+
+- y: yn has 35 fF more to avdd than yp, and yp 32 fF more to avss. The y ports are the outputs
+  in both instances, so this is the largest path from avdd ripple to the differential output
+  (supply rejection 33.1 dB in fast range at tt, extracted; docs/runs.md, Supply rejection).
+- x: equal to avdd; xn has 29 fF more to avss.
+- z: zp 9 fF more to avdd, zn 20 fF more to avss.
+- z is also the CM amplifier's input pair (the gates of MA1 and MB1). Its other nets (the tails
+  ta and tb, the mirror nx, the output cmo) are not a pair of ports, so the CM amplifier shows
+  here only as z.
+- A total counts every capacitor on the net, the other side's included. yp and zp come out 2 and
+  5 fF above the wiring table in Results (117 and 203 fF).

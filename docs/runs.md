@@ -442,3 +442,64 @@ length), `signoff sim signoff/avelo.toml model --corner tt --at vdd=3.3 --at tem
 the model's fast-range cutoff is 1.826 MHz (0.944 MHz without the patch) with gm 39.06 uS a gm
 (20.5 uS without), and it still lies 0.037% from the transistors' ac on the same copy. The fault
 moves the model's figure with the transistors, so f3db_fast catches it and model_f3db does not.
+
+## Supply rejection, before the symmetric redraw
+
+Bench psrr (benches/psrr.spice, rows psrr_diff_* and psrr_cm_* of `signoff/avelo.toml`) at commit
+7f61782: the filter with its source and the ADC's 2 pF per side (rig.spice), inputs quiet at vcm,
+1 V ac on avdd, fast then light-load range in one deck, each ac after its own transient operating
+point (ac_fast's and ac_slow's lines). A figure is the least rejection (minus the greatest gain
+from avdd, in dB) from 1 kHz to 3 MHz, to v(outp,outn) and to (v(outp)+v(outn))/2. No mismatch
+unless a sample count is given; the integrator cell as the design review (Review of the drawn
+filter, R-13) found it.
+
+| command | netlist |
+|---|---|
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner tt --samples 0` | extracted |
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner tt --samples 0 --schematic` | schematic |
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner slow,fast --samples 0` | extracted |
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner slow,fast --samples 0 --schematic` | schematic |
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner tt --samples 10 --at vdd=3.3 --at temp=27` | extracted |
+| `signoff sim signoff/avelo.toml psrr -j 2 --corner tt --samples 10 --at vdd=3.3 --at temp=27 --schematic` | schematic |
+
+Least rejection over each corner's four points (2.7 and 3.6 V, -40 and 125 C), in dB:
+
+| corner | netlist | diff fast | CM fast | diff light-load | CM light-load |
+|---|---|---|---|---|---|
+| tt | extracted | 32.2 to 34.1 | 11.9 to 12.6 | 34.5 to 36.0 | 15.2 to 15.3 |
+| slow | extracted | 32.3 to 33.9 | 12.0 to 12.6 | 33.2 to 36.0 | 15.2 to 15.4 |
+| fast | extracted | 32.1 to 34.2 | 11.9 to 12.5 | 35.2 to 35.8 | 15.2 to 15.4 |
+| tt | schematic | 200.0 to 215.3 | 17.6 to 18.1 | 175.5 to 203.0 | 21.7 to 21.9 |
+| slow | schematic | 203.6 to 210.2 | 17.9 to 18.3 | 181.5 to 202.8 | 22.0 to 22.1 |
+| fast | schematic | 201.8 to 207.6 | 17.4 to 17.8 | 176.7 to 203.9 | 21.5 to 21.6 |
+| limit | | 50 | 20 (proposed) | 50 | 20 (proposed) |
+
+- Extracted, the differential rows miss 50 dB by 14 to 18 dB at every point, as R-13 found
+  (-33.8 dB at 1 MHz there). The least rejection sits at 1.1 to 1.6 MHz in fast range and at
+  140 to 190 kHz in light-load: just above each cutoff. The outputs' unequal coupling to avdd
+  (the y ports, docs/layout.md, Port capacitances by side) injects a current that rises 20 dB a
+  decade into the loop's 1/gm below the cutoff (rejection 100 dB at 1 kHz in fast range, 77 dB
+  in light-load) and divides against the outputs' capacitance above it.
+- The schematic's differential figures (175 to 215 dB) are the residue of an exactly symmetric
+  netlist, not a rejection of the circuit.
+- The CM rows miss their proposed 20 dB at every point extracted (11.9 to 15.4 dB), and in fast
+  range on the schematic too (17.4 to 18.3 dB). At tt the schematic's CM gain from avdd is
+  -46 dB at 1 kHz and rises from about 10 kHz as the CM loop's gain falls, to -17.9 dB at 2.5 MHz
+  in fast range (-21.8 dB at 0.5 MHz in light-load). The extracted cell adds about 6 dB (worst
+  at 2.1 MHz in fast range; in light-load at 3 MHz, the band's end). A symmetric redraw alone
+  does not bring psrr_cm_fast to 20 dB.
+- Supply, temperature and corner move each least figure by 3 dB at most.
+
+Mismatch, tt at 3.3 V and 27 C, 10 samples, extracted: diff fast 30.2 to 35.6 dB (sigma 1.67 dB;
+33.1 dB without mismatch), diff light-load 34.0 to 38.3 dB (sigma 1.42 dB; 35.7 dB), CM fast 12.24
+to 12.45 dB, CM light-load 15.22 to 15.32 dB. Mismatch adds to the drawn asymmetry or takes from
+it by some 3 dB; the CM figures hardly move.
+
+The same 10 samples on the schematic: diff fast 56.3 to 62.8 dB (sigma 2.52 dB), diff light-load
+52.4 to 66.9 dB (sigma 4.54 dB), CM fast 17.88 to 17.99 dB, CM light-load 21.74 to 21.76 dB. This
+is mismatch alone, with no drawn asymmetry: light-load's least sample keeps 2.4 dB
+above the differential rows' 50 dB, in 10 samples only.
+
+Time on 2 cores: tt's four points 3.1 minutes extracted (about 80 s a run) and 1.3 minutes on the
+schematic; slow and fast, eight points, 6.3 and 2.5 minutes; the 10 samples and the nominal run
+7.4 minutes extracted and 3.8 minutes on the schematic.
