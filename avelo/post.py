@@ -1,4 +1,8 @@
-"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|margin|func [DIR]."""
+"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|margin|func [--phases] [DIR].
+
+func --phases prints the func run's phases in the order they end (power-up, each range change and
+each window), for make run; the figures are func's own.
+"""
 
 import math
 import os
@@ -22,6 +26,7 @@ RANGES = {
 SETTLE_TOLERANCE = 0.01    # ready may rise this share of the settling count early: the range pin's own delay
 SIGNAL_PERIODS = 1         # whole periods of f0/5 in each window: both tones whole, so each is read alone
 GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails the run
+RANGE_LABELS = {0: "light-load", 1: "fast"}
 
 
 def thd_figures(columns):
@@ -63,7 +68,10 @@ def rising_edges(time, level, threshold):
 
 
 def func_windows(columns):
-    """One window a range segment: from ready's first rise in it, whole periods of its f0/5."""
+    """One window a range segment: from ready's first rise in it, whole periods of its f0/5.
+
+    Each is (name, begin, end, signal_hz, ripple_hz, change, level): change is the segment's start.
+    """
     time = columns["time"]
     supply = columns["avdd"]
     final = supply[-1]
@@ -100,7 +108,7 @@ def func_windows(columns):
             raise spectrum.WaveformError(
                 f"{name} segment {start * 1e6:.1f} to {stop * 1e6:.1f} us is too short for its window "
                 f"from ready's rise at {begin * 1e6:.1f} us")
-        windows.append((f"{name}{number}", begin, end, f0 / 5, 10 * f0, start))
+        windows.append((f"{name}{number}", begin, end, f0 / 5, 10 * f0, start, level))
     return windows
 
 
@@ -108,7 +116,7 @@ def func_figures(columns):
     """Ripple over signal and passband gain in each window."""
     time = columns["time"]
     results = []
-    for name, begin, end, signal_hz, ripple_hz, change in func_windows(columns):
+    for name, begin, end, signal_hz, ripple_hz, change, _ in func_windows(columns):
         signal = spectrum.tone_amplitude(time, columns["vout"], signal_hz, begin, end)
         ripple = spectrum.tone_amplitude(time, columns["vout"], ripple_hz, begin, end)
         drive = spectrum.tone_amplitude(time, columns["vin"], signal_hz, begin, end)
@@ -124,14 +132,68 @@ def func_figures(columns):
     return results
 
 
+def func_phases(columns):
+    """The func run's phases in the order they end: list of (end, text, (window, gain_db) or None).
+
+    Power-up ends at ready's first rise, after bias_ok's; each range change at ready's rise after it;
+    each window at its end, with func's own figures.
+    """
+    if "bias_ok" not in columns:
+        raise spectrum.WaveformError("the run has no bias_ok column")
+    time = columns["time"]
+    windows = func_windows(columns)
+    figures = func_figures(columns)
+    powered = time[np.argmax(columns["avdd"] >= 0.99 * columns["avdd"][-1])]
+    ok_rises = rising_edges(time, columns["bias_ok"], columns["dvdd"][-1] / 2)
+    if not ok_rises.size:
+        raise spectrum.WaveformError("bias_ok never rises")
+    ok_at = ok_rises[0]
+
+    phases = []
+    for number, ((name, begin, end, _, _, change, level), result) in enumerate(zip(windows, figures)):
+        label = RANGE_LABELS[level]
+        if number == 0:
+            if not ok_at < begin:
+                raise spectrum.WaveformError(
+                    f"ready rises at {begin * 1e6:.2f} us, before bias_ok's rise at {ok_at * 1e6:.2f} us")
+            phases.append((begin, f"power-up in {label}: avdd up at {powered * 1e6:.2f} us, "
+                                  f"bias_ok rises at {ok_at * 1e6:.2f} us, ready rises at {begin * 1e6:.2f} us",
+                           None))
+        else:
+            edge = "rises" if level else "falls"
+            phases.append((begin, f"change to {label}: range {edge} at {change * 1e6:.2f} us, ready rises "
+                                  f"again at {begin * 1e6:.2f} us, {(begin - change) * 1e6:.2f} us later", None))
+        phases.append((end, f"window {name} ({label}, {begin * 1e6:.2f} to {end * 1e6:.2f} us): "
+                            f"ripple_pct = {result['ripple_pct']:.4f}, gain_db = {result['gain_db']:.4f}",
+                       (name, result["gain_db"])))
+    return sorted(phases, key=lambda phase: phase[0])
+
+
+def print_phases(columns):
+    """func --phases: a line a phase, from the time it ends; 1 if a window's gain is off."""
+    failed = False
+    for end, text, window in func_phases(columns):
+        print(f"{end * 1e6:8.2f} us  {text}")
+        if window is not None and abs(window[1]) > GAIN_DB_TOLERANCE:
+            print(f"window {window[0]}: passband gain {window[1]:.2f} dB is off by more than "
+                  f"{GAIN_DB_TOLERANCE} dB", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
 def main(argv):
+    phases = len(argv) > 2 and argv[1] == "func" and argv[2] == "--phases"
+    if phases:
+        argv = argv[:2] + argv[3:]
     if len(argv) not in (2, 3) or argv[1] not in ("thd", "margin", "func"):
-        print("usage: python3 -m avelo.post thd|margin|func [DIR]", file=sys.stderr)
+        print("usage: python3 -m avelo.post thd|margin|func [--phases] [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{argv[1]}.dat")
     try:
         columns = spectrum.read_waveform(path)
+        if phases:
+            return print_phases(columns)
         if argv[1] == "thd":
             figures = thd_figures(columns)
             for key in ("thd_db", "hd2_db", "hd3_db"):
