@@ -45,7 +45,8 @@ esn sn ref sig 0 -0.5
 xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
-.save v(avdd) v(dvdd) v(range) v(ready) v(sig) v(outp) v(outn)
+* bias_ok for make run's phases (avelo.post func --phases), read by no figure
+.save v(avdd) v(dvdd) v(range) v(ready) v(sig) v(outp) v(outn) v(bias_ok)
 .control
 set num_threads=1
 tran 10n 255u 0 20n
@@ -55,8 +56,9 @@ let range = v(range)
 let ready = v(ready)
 let vin = v(sig)
 let vout = v(outp) - v(outn)
+let bias_ok = v(bias_ok)
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat avdd dvdd range ready vin vout
+wrdata func.dat avdd dvdd range ready vin vout bias_ok
 .endc
 .end
