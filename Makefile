@@ -1,5 +1,11 @@
 # AVELO build and checks
-PYTHON ?= python3
+# every Python step (tests, the benches' post steps and commands under signoff, the model, plots,
+# mismatch, table, the controller flow's reader) runs in .venv, made from requirements.txt by
+# BASE_PYTHON's venv and pip
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -7,9 +13,18 @@ COSIM := build/cosim/avelo_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model
+.PHONY: all venv netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model
 
 all: netlists
+
+# PYTHON ENVIRONMENT: .venv from requirements.txt, made again when requirements.txt changes
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # NETLISTS
 netlists: $(NETLISTS) build/netlists/avelo_integ.spice $(COSIM)
@@ -46,60 +61,63 @@ docs/avelo_cmfb.png docs/avelo_gm_slice.png: docs/%.png: cells/%.sch
 	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' $*.sch < /dev/null
 
 # TESTS
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-# MAIN JOB: the func run at the typical corner
-run: netlists
-	signoff sim signoff/avelo.toml func --corner tt
+# MAIN JOB: the func run at the typical corner, on the extracted cell; then its phases as they end
+run: netlists layout venv
+	@rm -rf build/run
+	@echo "== func at tt: power-up in light-load, to fast and back (about 15 min on one core)"
+	$(SIGNOFF) sim signoff/avelo.toml func --corner tt --out build/run
+	@echo "== func's phases, each at the time it ends (build/run/spec/func/tt/func.dat)"
+	@$(PYTHON) -m avelo.post func --phases build/run/spec/func/tt
 
 # SIGN-OFF
-signoff: netlists build/layout/avelo_integ.gds
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+signoff: netlists layout venv
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-check: netlists test signoff
+check: netlists layout test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # RECORDED RUNS, outside CI (results in docs/runs.md)
 CROSSINGS := sweeps/crossings.toml
 JOBS ?=
-crossings: netlists layout
+crossings: netlists layout venv
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) $(JOBS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
+	$(SIGNOFF) sim $(CROSSINGS) $(JOBS) integ_gm ac_fast ac_slow cmfb_fast cmfb_noload startup thd_fast power_order \
 		--corner ss_bcs,ff_wcs,tt_wcs,tt_bcs --samples 0 --out build/crossings/corners > build/crossings/corners.txt 2>&1; status=$$?; cat build/crossings/corners.txt; exit $$status
-	signoff sim $(CROSSINGS) $(JOBS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
+	$(SIGNOFF) sim $(CROSSINGS) $(JOBS) thd_fast offset_fast --corner tt --at src_cm=-0.05,0.05 \
 		--out build/crossings/source_cm > build/crossings/source_cm.txt 2>&1; status=$$?; cat build/crossings/source_cm.txt; exit $$status
 
 # the avdd supply-good detector's static thresholds over the whole cube of corners
-supply-good: netlists
+supply-good: netlists venv
 	@mkdir -p build/supply_good
-	signoff sim sweeps/supply_good.toml $(JOBS) supply_good --samples 0 --out build/supply_good/run \
+	$(SIGNOFF) sim sweeps/supply_good.toml $(JOBS) supply_good --samples 0 --out build/supply_good/run \
 		> build/supply_good/supply_good.txt 2>&1; status=$$?; cat build/supply_good/supply_good.txt; exit $$status
 
 # stack margins need the devices' own probes, so they run on the schematic
-margins: netlists
+margins: netlists venv
 	@mkdir -p build/margins
-	signoff sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
+	$(SIGNOFF) sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
 		--out build/margins/run > build/margins/margins.txt 2>&1; status=$$?; cat build/margins/margins.txt; exit $$status
 
 # MODEL against the transistors at the 12 points of its row, as CI runs it (results in docs/model.md)
-model: netlists layout
+model: netlists layout venv
 	@mkdir -p build/model
-	PATH="$(dir $(shell command -v $(PYTHON))):$$PATH" signoff sim signoff/avelo.toml $(JOBS) model --corner tt,slow,fast \
+	$(SIGNOFF) sim signoff/avelo.toml $(JOBS) model --corner tt,slow,fast \
 		--at vdd=2.7,3.6 --at temp=-40,125 --out build/model/run > build/model/model.txt 2>&1; status=$$?; \
 		cat build/model/model.txt; exit $$status
 
 # MISMATCH SWEEP of the cutoff, outside CI (results in docs/runs.md)
 # each corner at its own supply and temperature, as in signoff/avelo.limits.toml; a part runs with
 # e.g. CORNERS=tt SAMPLES=20 NETLIST=schematic JOBS="-j 2"; beside them the model's own sweep
-# (model_ac_fast, model_ac_slow: both integrators drawn apart) with MODEL_SAMPLES, 0 for none, whose
-# python3 needs scipy (PYTHON=.venv/bin/python3)
+# (model_ac_fast, model_ac_slow: both integrators drawn apart) with MODEL_SAMPLES, 0 for none
 CORNERS ?= tt slow fast
 SAMPLES ?= 200
 MODEL_SAMPLES ?= 100
 NETLIST ?= extracted
-mismatch: netlists layout
+mismatch: netlists layout venv
 	@case "$(NETLIST)" in extracted) flag= ;; schematic) flag=--schematic ;; \
 		*) echo "NETLIST is extracted or schematic, not $(NETLIST)"; exit 1 ;; esac; \
 	mkdir -p build/mismatch; status=0; \
@@ -111,13 +129,13 @@ mismatch: netlists layout
 			*) echo "no corner $$corner"; exit 1 ;; esac; \
 		rm -rf build/mismatch/$$corner; \
 		echo "== $$corner: signoff sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag"; \
-		signoff sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag \
+		$(SIGNOFF) sim signoff/avelo.toml $(JOBS) ac_fast ac_slow --corner $$corner --samples $(SAMPLES) $$at $$flag \
 			--out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
 		tail -n 4 build/mismatch/$$corner.txt; \
 		if [ "$(MODEL_SAMPLES)" != 0 ]; then \
 			rm -rf build/mismatch/$${corner}_model; \
 			echo "== $$corner: signoff sim signoff/avelo.toml $(JOBS) model_ac_fast model_ac_slow --corner $$corner --samples $(MODEL_SAMPLES) $$at $$flag"; \
-			PATH="$(dir $(shell command -v $(PYTHON))):$$PATH" signoff sim signoff/avelo.toml $(JOBS) \
+			$(SIGNOFF) sim signoff/avelo.toml $(JOBS) \
 				model_ac_fast model_ac_slow --corner $$corner --samples $(MODEL_SAMPLES) $$at $$flag \
 				--out build/mismatch/$${corner}_model > build/mismatch/$${corner}_model.txt 2>&1 || status=1; \
 			tail -n 4 build/mismatch/$${corner}_model.txt; \
@@ -130,9 +148,9 @@ mismatch: netlists layout
 
 # DATASHEET PLOTS: the response of both ranges at tt and at the extremes of the cutoff (slow at 125 C,
 # 2.7 V; fast at -40 C, 3.6 V) and the noise density at tt, extracted, no mismatch; the histogram of
-# the last make mismatch. matplotlib is in requirements.txt: PYTHON=.venv/bin/python3
-PLOT_SIM = signoff sim signoff/avelo.toml $(JOBS) --samples 0
-plots: netlists layout
+# the last make mismatch
+PLOT_SIM = $(SIGNOFF) sim signoff/avelo.toml $(JOBS) --samples 0
+plots: netlists layout venv
 	@test -d build/mismatch || { echo "no build/mismatch: make mismatch first"; exit 1; }
 	@rm -rf build/plots; mkdir -p build/plots
 	$(PLOT_SIM) ac_fast ac_slow noise_fast --corner tt --at vdd=3.3 --at temp=27 --out build/plots/tt > build/plots/tt.txt 2>&1 || { cat build/plots/tt.txt; exit 1; }
@@ -144,11 +162,11 @@ plots: netlists layout
 	PYTHONPATH=. $(PYTHON) tools/plots.py mismatch build/mismatch docs/avelo_mismatch.png
 
 # RANGE CONTROLLER through the kit's stock OpenROAD flow (work in build/ctrl_flow)
-ctrl-flow:
-	flow/ctrl_flow.sh
+ctrl-flow: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" flow/ctrl_flow.sh
 
 # RESULTS TABLE
-table:
+table: venv
 	$(PYTHON) tools/results_table.py build/signoff/avelo/spec/table.md README.md
 
 clean:
