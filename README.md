@@ -92,32 +92,64 @@ The cutoff's worst margins in that run (CI's run of 50588b0, extracted cell; the
 
 ## Use
 
-Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magic and netgen (through signoff), Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the range controller), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
+Two commands, each alone from a fresh clone (an empty HOME will do). Each first makes `.venv`
+from `requirements.txt` with pip (numpy, scipy, pytest, matplotlib), and every Python step runs
+in it: the tests, the benches' post steps and commands under signoff, the model, plots, mismatch
+and table. `.venv` is made again when `requirements.txt` changes.
+
+- `make run`, the main job. It builds the netlists from the xschem sources, avelo_ctrl for
+  ngspice's d_cosim and the integrator cell's layout, then runs the func bench at tt on the
+  extracted cell (`signoff sim signoff/avelo.toml func --corner tt --out build/run`): power-up in
+  light-load, a change to fast and back, avelo_ctrl driving `range`. signoff prints the run's
+  ripple_pct and gain_db ranges and its rows; then `python3 -m avelo.post func --phases` prints
+  each phase with the time it ends: power-up (avdd up, bias_ok's and ready's rises), each range
+  change (the range pin's edge, ready's rise again and the settling time) and each window's
+  ripple_pct and gain_db. It fails if a window's gain is off by more than 0.5 dB. From a fresh
+  clone of commit 2c48376 with an empty HOME, on one core (the 8-core machine shared with other
+  runs), it took 930 s (15.5 minutes), about 20 s of them for the `.venv`; its phases, extracted
+  cell:
+
+```
+   71.16 us  power-up in light-load: avdd up at 19.81 us, bias_ok rises at 15.41 us, ready rises at 71.16 us
+  121.16 us  window light0 (light-load, 71.16 to 121.16 us): ripple_pct = 0.6051, gain_db = 0.0122
+  140.16 us  change to fast: range rises at 135.16 us, ready rises again at 140.16 us, 5.00 us later
+  145.16 us  window fast1 (fast, 140.16 to 145.16 us): ripple_pct = 0.6201, gain_db = -0.0053
+  200.16 us  change to light-load: range falls at 150.16 us, ready rises again at 200.16 us, 50.00 us later
+  250.16 us  window light2 (light-load, 200.16 to 250.16 us): ripple_pct = 0.6051, gain_db = 0.0122
+```
+
+- `make check`, the test command, as `.ci/run` calls it: the netlists and the layout, the tests
+  (`pytest`), `signoff run` on each configuration in `signoff/`, then `signoff/pending`. Its
+  last lines are each configuration's verdict and the pending list; CI's run is timed below.
+
+Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magic and netgen (through signoff), Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the range controller), Python 3 with its venv module (the packages come from PyPI through `requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make run` | builds the netlists and runs the main job: the func bench at tt (power-up in light-load, to fast and back), printing ripple_pct and gain_db for each window |
-| `make check` | the test command: builds the netlists from the xschem sources, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make run` | the main job, above: builds the netlists, the controller and the layout, runs the func bench at tt (power-up in light-load, to fast and back) and prints its phases, with ripple_pct and gain_db for each window |
+| `make check` | the test command: builds the netlists from the xschem sources and the layout, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | the tests alone (pytest, in `.venv`) |
 | `make table` | copies the last sign-off run's table into the Results section above |
 | `make layout` | draws the integrator cell avelo_integ with IHP's PCells into build/layout/avelo_integ.gds (KLayout) |
 | `make crossings` | runs once, outside CI, each block's shortest bench at the crossings of the specification's ranges (`sweeps/crossings.toml`; results in `docs/runs.md`) |
 | `make supply-good` | runs, outside CI, the avdd supply-good detector's static thresholds over the whole cube of process, passives and temperature (`sweeps/supply_good.toml`; results in `docs/runs.md`) |
 | `make margins` | the output stacks' headroom under the THD drive at every point, on the schematic (device probes) |
-| `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point, and beside them the model's own cutoff over MODEL_SAMPLES (100) samples of both integrators and their references (CORNERS, SAMPLES, MODEL_SAMPLES, NETLIST=extracted or schematic, JOBS; the model needs a Python with scipy, e.g. `PYTHON=.venv/bin/python3`); results in `docs/runs.md` |
+| `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point, and beside them the model's own cutoff over MODEL_SAMPLES (100) samples of both integrators and their references (CORNERS, SAMPLES, MODEL_SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
 | `make ctrl-flow` | `flow/ctrl_flow.sh`: the range controller avelo_ctrl through the kit's stock OpenROAD flow to detailed routing at 20 MHz, slow and fast corners, 5% derate, printing setup_slack_ns, hold_slack_ns and route_violations (work in build/ctrl_flow; `docs/ctrl.md`) |
-| `make plots` | reruns the datasheet's curves and draws its PNGs (needs a Python with matplotlib, e.g. `PYTHON=.venv/bin/python3`) |
-| `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); needs a Python with scipy, e.g. `PYTHON=.venv/bin/python3`; results in `docs/model.md` |
+| `make plots` | reruns the datasheet's curves and draws its PNGs (matplotlib, in `.venv`) |
+| `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); results in `docs/model.md` |
 
-`.ci/run` installs what it uses (apt and pip packages) and calls `make check`. On a clean clone
-of commit 50588b0 with an empty HOME, on this 8-core machine with nothing else running, it took
-4214 s (70 minutes): `signoff run signoff/avelo.toml` ended SIGNOFF PASS after its spec check
-(3737 s) and its faults (421 s), and `signoff run signoff/avelo_integ.toml` ended SIGNOFF PASS in
-about 45 s. That is above the 30-minute aim (pending: ci_time). The spec check is bound by the
-cores: its runs add up to about 28,700 core-seconds, of which the 240 mismatch ac runs take
-10,560, the CM-loop benches (four ac analyses each, every one after its own transient operating
-point) 7,070, func's three runs 2,790 and the 60 offset runs of the stretch rows 3,540
-(docs/runs.md). Every bench in CI runs on ngspice's KLU solver except the noise analyses and integ_gm
-(docs/failures/operating-point.md); no point, corner or sample is dropped to save time.
+`.ci/run` installs the apt packages it uses (make, python3-venv) and calls `make check`, which makes
+`.venv`. On a clean clone of commit 50588b0 (whose `.ci/run` made the venv itself) with an empty
+HOME, on this 8-core machine with nothing else running, it took 4214 s (70 minutes): `signoff run
+signoff/avelo.toml` ended SIGNOFF PASS after its spec check (3737 s) and its faults (421 s), and
+`signoff run signoff/avelo_integ.toml` ended SIGNOFF PASS in about 45 s. That is above the 30-minute
+aim (pending: ci_time). The spec check is bound by the cores: its runs add up to about 28,700
+core-seconds, of which the 240 mismatch ac runs take 10,560, the CM-loop benches (four ac analyses
+each, every one after its own transient operating point) 7,070, func's three runs 2,790 and the 60
+offset runs of the stretch rows 3,540 (docs/runs.md). Every bench in CI runs on ngspice's KLU solver
+except the noise analyses and integ_gm (docs/failures/operating-point.md); no point, corner or
+sample is dropped to save time.
 
 ## Layout
 
