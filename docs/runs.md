@@ -503,3 +503,39 @@ above the differential rows' 50 dB, in 10 samples only.
 Time on 2 cores: tt's four points 3.1 minutes extracted (about 80 s a run) and 1.3 minutes on the
 schematic; slow and fast, eight points, 6.3 and 2.5 minutes; the 10 samples and the nominal run
 7.4 minutes extracted and 3.8 minutes on the schematic.
+
+## Supply rejection after the symmetric redraw
+
+The same bench on the redrawn integrator cell (layout of commit 79631fc, extracted, C only; Cm
+53 um square), each ac after its transient operating point as before:
+`signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 3` (12 points), and
+`signoff sim signoff/avelo.toml psrr --corner tt --at vdd=3.3 --at temp=27 --samples 10 -j 2`.
+
+| corner | diff fast | CM fast | diff light-load | CM light-load |
+|---|---|---|---|---|
+| tt | 60.06 to 60.34 | 19.70 to 20.49 | 52.51 to 52.56 | 20.56 to 20.68 |
+| slow | 60.09 to 60.38 | 19.72 to 20.53 | 52.85 to 52.89 | 20.64 to 20.75 |
+| fast | 60.02 to 60.27 | 19.63 to 20.43 | 52.11 to 52.15 | 20.50 to 20.63 |
+| limit | 50 | 20 | 50 | 20 |
+
+- The differential rows are met at every point, with 10 dB (fast) and 2.1 dB (light-load) to
+  spare. The least rejection sits just above each cutoff (1.0 to 1.3 MHz fast, 113 to 134 kHz
+  light-load), where the output's impedance is highest.
+- The fast-range CM row is missed at the six 125 C points (19.63 dB at worst, fast corner,
+  2.7 V) and met cold; light-load CM is met everywhere.
+- The path that was mended is the two gm's bias lanes, not the ports' coupling alone
+  (docs/failures/avelo_integ-supply-ripple.md). Balancing the ports alone (commit dcede77) gave
+  33.4 dB differential and 14.4 dB CM in fast range at tt; avss shields on the PMOS gate lanes
+  gave 55.1 and 7.5 dB; avdd shields give the figures above.
+
+Mismatch at tt, 3.3 V, 27 C, 10 samples (extracted): diff fast 52.9 to 60.9 dB, diff light-load
+46.5 to 53.6 dB (three samples under 50 dB: 46.5, 48.8 and 49.8 dB), CM fast 19.47 to 20.19 dB,
+CM light-load 20.60 to 20.66 dB. In light-load one slice carries each gm, so its mismatch is not
+averaged over ten; on the schematic the same samples gave 52.4 to 66.9 dB (before the redraw,
+above), so part of the loss is the drawn cell's residual asymmetry adding to the mismatch.
+
+A trial on the deck of the tt point (run alone in ngspice, fast range, not kept): 1 pF from the
+CM amplifiers' bias lines (ib_mc, ib_oc) to avdd raises the fast CM figure from 19.99 to
+20.66 dB; 1 pF on the gm tails' bias lines or on vbpc moves it by less than 0.4 dB. The CM
+ripple above 100 kHz is what the CM loop, with its unity gain near 1 MHz, leaves of the current
+that the PMOS sources inject; more rejection there needs more CM loop gain, not layout.
