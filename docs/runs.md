@@ -519,8 +519,8 @@ The same bench on the redrawn integrator cell (layout of commit 79631fc, extract
 | limit | 50 | 20 | 50 | 20 |
 
 - The differential rows are met at every point, with 10 dB (fast) and 2.1 dB (light-load) to
-  spare. The least rejection sits just above each cutoff (1.0 to 1.3 MHz fast, 113 to 134 kHz
-  light-load), where the output's impedance is highest.
+  spare. The least rejection sits near each cutoff (1.0 to 1.3 MHz fast, 113 to 134 kHz
+  light-load).
 - The fast-range CM row is missed at the six 125 C points (19.63 dB at worst, fast corner,
   2.7 V) and met cold; light-load CM is met everywhere.
 - The path that was mended is the two gm's bias lanes, not the ports' coupling alone
