@@ -36,6 +36,12 @@ Every figure below is marked by where it comes from:
 | noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
 | supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
 | model | `signoff sim signoff/avelo.toml model --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 -j 2` at commit c99d01e (the model bench, 12 points, no mismatch) | model, beside the extracted transistors |
+| psrr | `signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 3` (12 points, no mismatch) and `signoff sim signoff/avelo.toml psrr --corner tt --at vdd=3.3 --at temp=27 --samples 10 -j 2`, on the layout of commit 79631fc | extracted |
+
+The integrator cell was redrawn symmetric by side at commit dcede77 (docs/layout.md), with Cm cut
+from 54 to 53 um square to keep the cutoff centred. The runs plots, mismatch, crossings, offset
+logs, adc_reset and model above were made on the cell before that redraw, and their figures are
+that cell's; CI's figures are those of the run named in the README.
 
 The records of these runs are in Recorded runs (sections Mismatch sweep of the cutoff at tt,
 schematic; Datasheet curves; Crossings; ADC with a resetting sampling capacitor; Light-load noise;
@@ -90,6 +96,9 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | start-up, worse of a 20 us ramp and a release from zero current | 20.1 us at most | | 50 us | CI | extracted |
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
 | range-change settling | see below | see below | | CI | extracted |
+| supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.0 to 60.4 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr | extracted |
+| the same with 10 mismatch samples, tt | 52.9 to 60.9 dB | 46.5 to 53.6 dB | | psrr | extracted |
+| supply rejection, avdd to the output common mode, 12 points | 19.6 to 20.5 dB | 20.5 to 20.8 dB | 20 dB (own rows) | psrr | extracted |
 
 The light-load offset is 16.6 mV over the 29 samples that ran: the 30th stopped on
 'timestep too small' at the range pin's node during the supply ramp, so signoff gave no figure for
@@ -165,23 +174,24 @@ times at a 20 MHz clk, and longer at a slower one.
 
 ## Area
 
-The drawn integrator cell avelo_integ measures 516.26 x 86.70 um (44,760 um2), the bounding box of
-build/layout/avelo_integ.gds from `make layout` read with KLayout
-(`$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/avelo_integ.gds'); print(l.top_cell().dbbox())"`).
-The IP places it twice. The rest is not drawn, so the IP's area is an estimate:
+The drawn integrator cell avelo_integ measures 516.26 x 109.70 um (56,634 um2, signoff's
+avelo_integ.area_um2 for the layout of commit 79631fc), the bounding box of
+build/layout/avelo_integ.gds from `make layout`. It grew from 44,760 um2 when its lanes were
+redrawn symmetric by side (docs/layout.md). The IP places it twice. The rest is not drawn, so the
+IP's area is an estimate:
 
 | part | basis | area |
 |---|---|---|
-| two avelo_integ | drawn, 2 x 44,760 um2 | 89,520 um2 |
-| Cm, two cap_cmim of 54 x 54 um | each plate with a 2 um margin, 58 x 58 um | 6,730 um2 |
-| MOS of avelo_bias, avelo_cbias, avelo_ls | 472 um2 of gate area (W x L from the netlists) times 16.0, the drawn cell's ratio of its box to its own gate area (44,760 / 2,796 um2) | 7,550 um2 |
+| two avelo_integ | drawn, 2 x 56,634 um2 | 113,270 um2 |
+| Cm, two cap_cmim of 53 x 53 um | each plate with a 2 um margin, 57 x 57 um | 6,500 um2 |
+| MOS of avelo_bias, avelo_cbias, avelo_ls | 472 um2 of gate area (W x L from the netlists) times 16.0, the first drawn cell's ratio of its box to its own gate area (44,760 / 2,796 um2) | 7,550 um2 |
 | rppd of avelo_bias | 6,176 um of 0.5 um wide resistor laid in strips at an assumed 1.5 um pitch | 9,260 um2 |
-| wiring between the blocks | 10% of the above | 11,310 um2 |
-| IP, estimated | | about 124,000 um2 (0.124 mm2) |
+| wiring between the blocks | 10% of the above | 13,660 um2 |
+| IP, estimated | | about 150,000 um2 (0.150 mm2) |
 
-Most of the area is the two integrator cells, whose box is about 16 times their devices'
+Most of the area is the two integrator cells, whose box is about 20 times their devices'
 gate area. The AVELO architecture (section Budgets) aimed at 0.05 mm2 for the core, most of it
-Cm; the drawn cell alone is nearly that.
+Cm; the drawn cell alone is more than that.
 
 ## Topology comparison
 
