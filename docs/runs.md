@@ -442,3 +442,70 @@ length), `signoff sim signoff/avelo.toml model --corner tt --at vdd=3.3 --at tem
 the model's fast-range cutoff is 1.826 MHz (0.944 MHz without the patch) with gm 39.06 uS a gm
 (20.5 uS without), and it still lies 0.037% from the transistors' ac on the same copy. The fault
 moves the model's figure with the transistors, so f3db_fast catches it and model_f3db does not.
+
+## Solved operating points: the runs before a mend (R-11)
+
+Every small-signal bench once at tt and once at the slow corner's cold low end, commit a90f182,
+extracted avelo_integ (C only) in both instances, the other blocks from their schematics, no
+mismatch, two runs at a time on an otherwise busy machine:
+
+    signoff sim signoff/avelo.toml ac_fast ac_slow noise_fast noise_slow cmfb_fast cmfb_slow \
+      cmfb_noload integ_gm idd_fast offset_fast offset_slow --corner tt --at vdd=3.3 --at temp=27 \
+      --samples 0 -j 2 --out build/op/before_tt
+    (the same with --corner slow --at vdd=2.7 --at temp=-40, --out build/op/before_slow)
+
+Time is each run's wall time (its deck written to its log's last line). Every one of these runs
+takes its operating point from a transient: `optran 0 0 0` in the ac, noise and CM-loop decks,
+a supply-ramp `tran` in idd_fast and the offset decks.
+
+| bench | time tt | figures tt, 27 C, 3.3 V | time slow | figures slow, -40 C, 2.7 V |
+|---|---|---|---|---|
+| ac_fast | 28 s | f3db 944.02 kHz, stop -39.187 dB, peak 0.0223 dB | 30 s | 800.74 kHz, -39.439 dB, 0.0000 dB |
+| ac_slow | 42 s | 92.274 kHz, -44.031 dB, 0.0401 dB | 41 s | 78.616 kHz, -46.773 dB, 0.0038 dB |
+| noise_fast | 53 s | 190.19 uV | 57 s | 161.63 uV |
+| noise_slow | 64 s | 245.94 uV | 58 s | 205.23 uV |
+| cmfb_fast | 135 s | pm M 88.211 deg, O 88.928 deg | 148 s | 88.342, 89.120 deg |
+| cmfb_slow | 164 s | 89.857, 89.852 deg | 175 s | 89.870, 90.114 deg |
+| cmfb_noload | 330 s | fast M 88.222, O 79.557; light-load M 89.857, O 89.003 deg | 311 s | 88.354, 79.141; 89.871, 89.336 deg |
+| integ_gm | 23 s | 20.146 uS | 22 s | 18.640 uS |
+| idd_fast | 52 s | 94.655 uA | 52 s | 64.017 uA |
+| offset_fast | 38 s | 0.0000014 mV | 38 s | 0.0000028 mV |
+| offset_slow | 92 s | -0.0788 mV | 50 s | -1.827 mV |
+
+No "after" runs: no mend has landed (docs/failures/operating-point.md, "Why Newton fails").
+
+## Newton trials on the extracted cell (R-11)
+
+Hand decks, each the ac_fast circuit at tt, 27 C, 3.3 V on the cells.spice of the run
+build/op/before_tt/spec/idd_fast (extracted avelo_integ of a90f182), the sign-off options
+(`klu reltol=1e-4 method=gear rshunt=1e12`), up to three decks at a time, `op` with
+`optran 1 0 0` (Newton alone, itl1 = 1000) and a nodeset taken from that deck's own transient
+operating point (`optran 0 0 0 50n 10u 5u`). "fails" means that Newton ended without a point and
+ngspice fell back to its transient.
+
+| nodeset | iterations |
+|---|---|
+| none | fails: every node NaN after the first solve (KLU; "singular matrix" at an off switch's inner source) |
+| every node of the transient point, full digits | 15 (whole run with the ac: 5.8 s, f3db 944.016 kHz, stop -39.187 dB) |
+| the named nets only (157: ports, references, level shifter, gm references, slice 1, CM amplifiers) | fails |
+| the same, Sparse in place of KLU | 562 (84 s) |
+| the same, KLU with dynamic and true gmin stepping | both fail |
+| named nets and the wells (cs) of slices 2 to 10 | 38 |
+| named nets and gt, gs of slices 2 to 10 | 533 |
+| named nets and sp, sn of slices 2 to 10 | 496 |
+| named nets and fp, fn of slices 2 to 10 | fails |
+| named nets and ap, an of slices 2 to 10 | fails |
+| every node but the wells of slices 2 to 10 | 34 |
+| every node but gt, gs / sp, sn / ap, an of slices 2 to 10 | 18 / 15 / 66 |
+| every node but fp, fn of slices 2 to 10 | fails |
+
+On the schematic (`make netlists` of a90f182, the same deck): no nodeset fails; every node at
+full digits takes 241 iterations; every node to four decimals fails.
+
+A trial of a mend on a hand-edited copy of the extracted netlist (not a drawn cell): one PMOS
+switch (1u/0.5u, gate en_b, gate avss in slice 1) from each slice's cs to one common-source net of
+its gm, which the extraction would name. With the named nets and that net at their exact values
+Newton converges in 68 iterations (6.6 s with the ac); rounded to 1 mV in 51; rounded to 10 mV
+on the integrator's nets it fails; with only the four common-source nets, or those and the core's
+signal and bias nets at round values, it fails. Its ac gives 944.209 kHz (+0.020%) and a stopband
+of -39.811 dB against -39.187 dB: the switches' coupling moves the stopband by 0.6 dB.

@@ -172,3 +172,37 @@ tt,slow,fast -j 4`: 12 of 12 runs ended in 27 to 36 s, gm 17.73 to 22.83 uS.
 CI's run of 50588b0, with integ_gm on Sparse: SIGNOFF PASS for both configurations in 4214 s;
 the spec check's runs add up to about 28,700 core-seconds against about 45,800 in the run of
 4061705 (docs/runs.md).
+
+## Why Newton fails (R-11)
+
+Trials on the extracted ac_fast circuit at tt, 27 C, 3.3 V (docs/runs.md, "Newton trials on the
+extracted cell"):
+
+- **Fast range.** From SPICE's zero start, Newton never reaches the point, on the extracted cell
+  or the schematic. With KLU the first solve is singular (an off switch's inner source node) and
+  every node goes NaN; Sparse goes on but does not converge. The named nets alone (ports,
+  references, level shifter, the gm references, slice 1, the CM amplifiers) are not enough; what
+  decides it is the input pair of each of the 36 slices 2 to 10: with their wells (cs) at their
+  values Newton converges in 38 iterations; with their fold nodes alone it does not. At zero each
+  such pair is cut off, its tail is a current source into a node that only the pair's junctions
+  and gmin load, and its fold node sits at 0 V, where the cascode MCP or MCN (gate vbnc, 0.97 V)
+  draws tens of uA from the integrator's outputs: the first step throws the outputs and the
+  wells by volts, and the kit's PSP model (OSDI) limits no step.
+- **The basin is narrow.** Even with the wells reached through one named net (a trial switch from
+  each cs to a common net of its gm, on a hand-edited netlist), Newton needs the integrator's
+  nets within about 1 mV: rounded to 1 mV it converges in 51 iterations, to 10 mV it fails. The
+  references' nets may be 10 mV off. Between the corners those nets move by hundreds of mV, so no
+  one nodeset of round values serves every corner.
+- **Names.** The extraction keeps a slice's net by name only where netgen matches it without a
+  symmetry: slice 1, whose en is tied to avdd. Slices 2 to 10 of a gm are interchangeable, so
+  their nets are named by coordinates. A `label(...)` inside slice_tile does not help: signoff
+  flattens the layout "without the net labels of the cells below it" (its own words), so such a
+  label reaches no netlist (tried: a cs label in the tile, `signoff extract`, same names).
+- **Light-load.** The off slices' sp, sn, ap and an are held by leakage alone (above), and gmin
+  stepping fails there.
+
+**Status.** No mend has landed: every bench keeps its transient operating point. A DC path alone
+does not answer the fast range, where every node has one; what Newton lacks there is a start near
+the point for the unnamed nets of slices 2 to 10, which only names (a label in the top cell, or a
+net of the gm level such as a common-source net) and a nodeset near to about 1 mV would give. The
+trial switches also move the stopband by 0.6 dB, so they are not kept.
