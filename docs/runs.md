@@ -502,6 +502,19 @@ ngspice fell back to its transient.
 On the schematic (`make netlists` of a90f182, the same deck): no nodeset fails; every node at
 full digits takes 241 iterations; every node to four decimals fails.
 
+Newton on Sparse in place of KLU (the same decks, `sparse` in the options line):
+
+| nodeset | tt, 27 C, 3.3 V | slow, -40 C, 2.7 V | fast, 125 C, 3.6 V |
+|---|---|---|---|
+| the named nets at the transient point, to 10 mV | 146 iterations; whole ac run 17.3 s, f3db 944.016 kHz, stop -39.187 dB | | |
+| one set for all corners: each named net as a constant or as vdd minus a constant, fitted to the three corners' points (151 nets, up to 0.21 V off) | 42 iterations; 8.3 s, f3db 944.015 kHz, stop -39.187 dB | not ended in 70 s, stopped | fails |
+| the same, only the 75 nets that it gives within 50 mV | fails | fails | fails |
+| the named nets at that corner's own point, to 10 mV | | 40 iterations; 7.9 s, f3db 800.737 kHz, stop -39.438 dB | 137 iterations; 17.6 s, f3db 1110.39 kHz, stop -38.990 dB |
+
+The bench's transient start gives 944.016 kHz, -39.187 dB at tt and 800.74 kHz, -39.439 dB at
+the slow point (the runs before a mend, above): a solved point from a near nodeset gives the same
+figures to 0.0001%.
+
 A trial of a mend on a hand-edited copy of the extracted netlist (not a drawn cell): one PMOS
 switch (1u/0.5u, gate en_b, gate avss in slice 1) from each slice's cs to one common-source net of
 its gm, which the extraction would name. With the named nets and that net at their exact values

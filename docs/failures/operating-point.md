@@ -189,7 +189,7 @@ extracted cell"):
   draws tens of uA from the integrator's outputs: the first step throws the outputs and the
   wells by volts, and the kit's PSP model (OSDI) limits no step.
 - **The basin is narrow.** Even with the wells reached through one named net (a trial switch from
-  each cs to a common net of its gm, on a hand-edited netlist), Newton needs the integrator's
+  each cs to a common net of its gm, on a hand-edited netlist), Newton on KLU needs the integrator's
   nets within about 1 mV: rounded to 1 mV it converges in 51 iterations, to 10 mV it fails. The
   references' nets may be 10 mV off. Between the corners those nets move by hundreds of mV, so no
   one nodeset of round values serves every corner.
@@ -201,8 +201,21 @@ extracted cell"):
 - **Light-load.** The off slices' sp, sn, ap and an are held by leakage alone (above), and gmin
   stepping fails there.
 
+- **KLU.** On the same decks with Sparse in place of KLU, Newton converges from the named nets
+  alone, rounded to 10 mV, in 146 iterations (17.3 s for the whole ac_fast run against 28 s with
+  its transient start, figures equal to 0.0001%). With KLU the same start fails (after a first solve that
+  KLU reports singular), so the solver decides it as much as the start.
+- **One nodeset for every corner.** The named nets move by up to 0.7 V between the corners (the
+  PMOS references follow avdd, the NMOS ones the temperature and process). A set fitted to the
+  three corners (each net a constant or avdd minus a constant, up to 0.21 V off) converges at tt
+  in 42 iterations (8.3 s a run) but not at the slow or fast corner; a set taken at a corner's own
+  point converges there (40 iterations at slow, -40 C, 2.7 V; 137 at fast, 125 C, 3.6 V). A deck
+  has vdd and dvdd as parameters but not the process or the temperature, so the rig cannot pick
+  the set by corner.
+
 **Status.** No mend has landed: every bench keeps its transient operating point. A DC path alone
-does not answer the fast range, where every node has one; what Newton lacks there is a start near
-the point for the unnamed nets of slices 2 to 10, which only names (a label in the top cell, or a
-net of the gm level such as a common-source net) and a nodeset near to about 1 mV would give. The
-trial switches also move the stopband by 0.6 dB, so they are not kept.
+does not answer the fast range, where every node has one. What would: Sparse for the operating
+point, and a start within some tens of mV for the named nets at every corner and sample, which
+one nodeset of fixed values does not give; or names (a label in the top cell, or a net at the gm
+level such as a common-source net) for the slices' nets. The trial switches also move the
+stopband by 0.6 dB, so they are not kept.
