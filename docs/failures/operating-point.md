@@ -172,3 +172,50 @@ tt,slow,fast -j 4`: 12 of 12 runs ended in 27 to 36 s, gm 17.73 to 22.83 uS.
 CI's run of 50588b0, with integ_gm on Sparse: SIGNOFF PASS for both configurations in 4214 s;
 the spec check's runs add up to about 28,700 core-seconds against about 45,800 in the run of
 4061705 (docs/runs.md).
+
+## Why Newton fails (R-11)
+
+Trials on the extracted ac_fast circuit at tt, 27 C, 3.3 V (docs/runs.md, "Newton trials on the
+extracted cell"):
+
+- **Fast range.** From SPICE's zero start, Newton never reaches the point, on the extracted cell
+  or the schematic. With KLU the first solve is singular (an off switch's inner source node) and
+  every node goes NaN; Sparse goes on but does not converge. The named nets alone (ports,
+  references, level shifter, the gm references, slice 1, the CM amplifiers) are not enough; what
+  decides it is the input pair of each of the 36 slices 2 to 10: with their wells (cs) at their
+  values Newton converges in 38 iterations; with their fold nodes alone it does not. At zero each
+  such pair is cut off, its tail is a current source into a node that only the pair's junctions
+  and gmin load, and its fold node sits at 0 V, where the cascode MCP or MCN (gate vbnc, 0.97 V)
+  draws tens of uA from the integrator's outputs: the first step throws the outputs and the
+  wells by volts, and the kit's PSP model (OSDI) limits no step.
+- **The basin is narrow.** Even with the wells reached through one named net (a trial switch from
+  each cs to a common net of its gm, on a hand-edited netlist), Newton on KLU needs the integrator's
+  nets within about 1 mV: rounded to 1 mV it converges in 51 iterations, to 10 mV it fails. The
+  references' nets may be 10 mV off. Between the corners those nets move by hundreds of mV, so no
+  one nodeset of round values serves every corner.
+- **Names.** The extraction keeps a slice's net by name only where netgen matches it without a
+  symmetry: slice 1, whose en is tied to avdd. Slices 2 to 10 of a gm are interchangeable, so
+  their nets are named by coordinates. A `label(...)` inside slice_tile does not help: signoff
+  flattens the layout "without the net labels of the cells below it" (its own words), so such a
+  label reaches no netlist (tried: a cs label in the tile, `signoff extract`, same names).
+- **Light-load.** The off slices' sp, sn, ap and an are held by leakage alone (above), and gmin
+  stepping fails there.
+
+- **KLU.** On the same decks with Sparse in place of KLU, Newton converges from the named nets
+  alone, rounded to 10 mV, in 146 iterations (17.3 s for the whole ac_fast run against 28 s with
+  its transient start, figures equal to 0.0001%). With KLU the same start fails (after a first solve that
+  KLU reports singular), so the solver decides it as much as the start.
+- **One nodeset for every corner.** The named nets move by up to 0.7 V between the corners (the
+  PMOS references follow avdd, the NMOS ones the temperature and process). A set fitted to the
+  three corners (each net a constant or avdd minus a constant, up to 0.21 V off) converges at tt
+  in 42 iterations (8.3 s a run) but not at the slow or fast corner; a set taken at a corner's own
+  point converges there (40 iterations at slow, -40 C, 2.7 V; 137 at fast, 125 C, 3.6 V). A deck
+  has vdd and dvdd as parameters but not the process or the temperature, so the rig cannot pick
+  the set by corner.
+
+**Status.** No mend has landed: every bench keeps its transient operating point. A DC path alone
+does not answer the fast range, where every node has one. What would: Sparse for the operating
+point, and a start within some tens of mV for the named nets at every corner and sample, which
+one nodeset of fixed values does not give; or names (a label in the top cell, or a net at the gm
+level such as a common-source net) for the slices' nets. The trial switches also move the
+stopband by 0.6 dB, so they are not kept.
