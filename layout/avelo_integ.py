@@ -13,6 +13,7 @@ ly.dbu = 0.001
 ACTIV, POLY, CONT, NWELL, TGO = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0), ly.layer(31, 0), ly.layer(44, 0)
 MET = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0)}
 PIN = {1: ly.layer(8, 2), 2: ly.layer(10, 2), 3: ly.layer(30, 2), 4: ly.layer(50, 2), 5: ly.layer(67, 2)}
+TEXT = {3: ly.layer(30, 25)}                           # net names that are not ports
 VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0)}
 WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.3, 5: 0.4}     # wire widths, um
 
@@ -300,6 +301,9 @@ def slice_tile(name, dummy=False, gm="a"):
                  avdd=[(X(-5), C5[1])], en=[(X(-0.62), C2[5]), (X(-0.62), C2[6])], en_b=[(xb, EN_B_Y), (xb, round(EN_B_Y + 0.6, 2))])
     return t, ports
 
+# the point of the cs column (pair's well, sources and tail) where its name is written
+CS_AT = (XC, Y_ISL + 0.5)
+
 # one tile for each gm: they differ only in the lane that each input gate column reaches
 TILES = {gm: slice_tile(f"avelo_gm_slice_{gm}", gm=gm) for gm in "ab"}
 TILE_PORTS = TILES["a"][1]
@@ -392,12 +396,19 @@ for net, pts in TILE_PORTS.items():
 LANES.update({f"shield{k}": y for k, y in enumerate(SHIELD_Y)})
 LANES.update({f"avdd_shield{k}": y for k, y in enumerate(AVDD_SHIELD_Y)})
 
+SLICE_NO = {"a": 1, "b": 1}                   # slices 2 to 10 of each gm, numbered as they are placed
+
 def array_row(top, y0, tiles):
     """tiles: None for a dummy, else (gm, first); the first slice has en at avdd and en_b at avss"""
     for k, kind in enumerate(tiles):
         cell, pts = (DUMMY, DUMMY_PORTS) if kind is None else TILES[kind[0]]
         tr = pya.DTrans(pya.DTrans.M90, pya.DVector((k + 1) * TW, y0)) if k % 2 else pya.DTrans(pya.DVector(k * TW, y0))
         top.insert(pya.DCellInstArray(cell.cell_index(), tr))
+        if kind is not None and not kind[1]:
+            # the well net by name, as in the schematic, so a nodeset reaches it in the extraction
+            SLICE_NO[kind[0]] += 1
+            q = tr * pya.DPoint(*CS_AT)
+            top.shapes(TEXT[3]).insert(pya.DText(f"xgm_{kind[0]}_xs{SLICE_NO[kind[0]]}_cs", q.x, q.y))
         for net, p in pts.items():
             i = 0 if len(p) == 1 else (int(kind[1]) if net in ("en", "en_b") else "ab".index(kind[0]))
             q = tr * pya.DPoint(*p[i])
