@@ -13,7 +13,7 @@ COSIM := build/cosim/avelo_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all venv netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model portcap
+.PHONY: all venv netlists layout test run check signoff table clean crossings margins supply-good mismatch plots ctrl-flow model portcap opstart
 
 all: netlists
 
@@ -101,6 +101,16 @@ margins: netlists venv
 	@mkdir -p build/margins
 	$(SIGNOFF) sim signoff/avelo.toml $(JOBS) margin_fast --schematic --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
 		--out build/margins/run > build/margins/margins.txt 2>&1; status=$$?; cat build/margins/margins.txt; exit $$status
+
+# NEWTON'S START: the opstart bench at the cube's supply and temperature ends of each corner and at
+# the typical point, both ranges; tools/opstart.py fits the nodeset to them (docs/failures/operating-point.md)
+opstart: netlists layout venv
+	@rm -rf build/opstart; mkdir -p build/opstart
+	$(SIGNOFF) sim signoff/avelo.toml $(JOBS) opstart --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 \
+		--samples 0 --out build/opstart/cube > build/opstart/cube.txt 2>&1 || { cat build/opstart/cube.txt; exit 1; }
+	$(SIGNOFF) sim signoff/avelo.toml opstart --corner tt --at vdd=3.3 --at temp=27 --samples 0 --out build/opstart/tt > build/opstart/tt.txt 2>&1 \
+		|| { cat build/opstart/tt.txt; exit 1; }
+	$(PYTHON) tools/opstart.py spice build/opstart/cube/spec/opstart/* build/opstart/tt/spec/opstart/*
 
 # MODEL against the transistors at the 12 points of its row, as CI runs it (results in docs/model.md)
 model: netlists layout venv
