@@ -14,9 +14,11 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
-* transient from a 5 us supply ramp in steps of up to 50 ns (docs/failures/operating-point.md)
-optran 0 0 0 50n 10u 5u
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+reset
+option sparse
 ac dec 40 1k 100Meg
 let hdb = db(v(outp,outn)/v(sp,sn))
 meas ac gain_db find hdb at=1e3

@@ -14,9 +14,12 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* operating point in light-load: a 15 us transient from a 10 us supply ramp; Newton and gmin
-* stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
-optran 0 0 0 20n 15u 10u
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+alterparam opstart_fast=0
+reset
+option sparse
 ac dec 40 100 10Meg
 let hdb = db(v(outp,outn)/v(sp,sn))
 meas ac gain_db find hdb at=100

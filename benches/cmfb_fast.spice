@@ -21,11 +21,12 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
-* transient from a 5 us supply ramp (docs/failures/operating-point.md)
-* Every ac below makes its own the same way: after a transient op, ngspice would solve a later
-* Newton op with the supplies still at the ramp's start.
-optran 0 0 0 20n 10u 5u
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+* (each ac below solves its own)
+alterparam opstart_temp=$temp
+reset
+option sparse
 
 * M PAIR
 alter @vinj_m[acmag] = 1

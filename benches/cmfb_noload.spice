@@ -23,19 +23,18 @@ iinj_o 0 cmi_o dc 0 ac 0
 
 .control
 set num_threads=1
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md); each ac solves its own
 foreach level 1 0
   alterparam fast=$level
+  alterparam opstart_fast=$level
+  alterparam opstart_temp=$temp
   reset
-  * operating point (docs/failures/operating-point.md): Newton and gmin stepping fail on the
-  * extracted cell, so a transient from a supply ramp, 10 us from 5 us in fast and 15 us from 10 us
-  * in light-load, where the bias currents are a tenth. Every ac below makes its own the same way:
-  * after a transient op, ngspice would solve a later Newton op with the supplies at the ramp's start.
+  option sparse
   if $level eq 1
     set rng = fast
-    optran 0 0 0 20n 10u 5u
   else
     set rng = slow
-    optran 0 0 0 20n 15u 10u
   end
   * M PAIR
   alter @vinj_m[acmag] = 1

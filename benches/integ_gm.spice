@@ -15,22 +15,30 @@ vzp zp_hold vcm 0
 vzn zn_hold vcm 0
 rzp zp_hold zp 1
 rzn zn_hold zn 1
-xbias avdd 0 dvdd bias_ok ib_a ib_b ib_c ib_unused1 ib_unused2 ib_unused3 ib_cb avelo_bias
-xcbias avdd 0 ib_cb vbpc vbnc avelo_cbias
-xls avdd 0 dvdd range en en_b avelo_ls
+* THE INTEGRATOR WITH ITS REFERENCES, named as integrator M in avelo_core (x = inp, inn; y = outp,
+* outn; z = mp, mn; its bias lines ib_ma, ib_mb, ib_mc), so that avelo_core's nodeset
+* (its lines for integrator M and the references, spice/avelo_opstart_m.spice) starts Newton
+* here too
+.param opstart_fast=1 opstart_temp=27
+.subckt integ_rig avdd avss dvdd range inp inn outp outn mp mn vcm
+xbias avdd avss dvdd bias_ok ib_ma ib_mb ib_mc ib_unused1 ib_unused2 ib_unused3 ib_cb avelo_bias
+xcbias avdd avss ib_cb vbpc vbnc avelo_cbias
+xls avdd avss dvdd range en en_b avelo_ls
 rpull1 avdd ib_unused1 100k
 rpull2 avdd ib_unused2 100k
 rpull3 avdd ib_unused3 100k
-xint avdd 0 xp xn vcm vcm zp zn en en_b ib_a ib_b ib_c vcm vbpc vbnc cm cm avelo_integ
+xint_m avdd avss inp inn outp outn mp mn en en_b ib_ma ib_mb ib_mc vcm vbpc vbnc cmo_m cmo_m avelo_integ
+.include ../spice/avelo_opstart_m.spice
+.ends integ_rig
+xdut avdd 0 dvdd range xp xn vcm vcm zp zn vcm integ_rig
 
 .control
 set num_threads=1
-* the Sparse solver: with KLU this deck's transient operating point ended in NaN or ran on
-* past 200 s on most points (docs/failures/operating-point.md)
+* operating point: Newton on Sparse from the nodeset (spice/avelo_opstart_m.spice,
+* docs/failures/operating-point.md); reset brings back the header's KLU, so Sparse after it
+alterparam opstart_temp=$temp
+reset
 option sparse
-* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
-* transient from a 5 us supply ramp (docs/failures/operating-point.md)
-optran 0 0 0 20n 10u 5u
 ac lin 1 1k 1k
 * current pushed into zp by the integrator flows out through vzp's + terminal
 let gm = 2 * real(i(vzp))

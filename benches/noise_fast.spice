@@ -14,11 +14,12 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* ngspice's noise analysis does not run with KLU, the solver every other bench takes
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+reset
+* (after reset, which brings back the header's KLU; noise does not run with KLU)
 option sparse
-* operating point: Newton, gmin and source stepping fail on the extracted cell in fast, so a 10 us
-* transient from a 5 us supply ramp (docs/failures/operating-point.md)
-optran 0 0 0 20n 10u 5u
 noise v(outp,outn) vsp dec 20 1k 2Meg 1
 * density for the datasheet's plot
 setplot noise1

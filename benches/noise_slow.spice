@@ -14,11 +14,13 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
-* ngspice's noise analysis does not run with KLU, the solver every other bench takes
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+alterparam opstart_fast=0
+reset
+* (after reset, which brings back the header's KLU; noise does not run with KLU)
 option sparse
-* operating point in light-load: a 15 us transient from a 10 us supply ramp; Newton and gmin
-* stepping fail on the extracted cell with the nine slices off (docs/failures/operating-point.md)
-optran 0 0 0 20n 15u 10u
 noise v(outp,outn) vsp dec 20 1k 2Meg 1
 setplot noise2
 let vn = onoise_total * 1e6

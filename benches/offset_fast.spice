@@ -5,9 +5,9 @@
 * source common mode against vcm (the crossings move it by 50 mV)
 .param src_cm=0
 
-vavdd avdd 0 pwl(0 0 5u {vdd})
-vdvdd dvdd 0 pwl(0 0 5u {dvdd})
-vrange range_drive 0 pwl(0 0 5u {dvdd})
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrange range_drive 0 {dvdd}
 rrange range_drive range 1k
 vref ref 0 1.0
 vsp sp ref {src_cm}
@@ -18,10 +18,13 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 .save v(outp) v(outn)
 .control
 set num_threads=1
-tran 50n 25u 0 100n
-let vout = v(outp) - v(outn)
-meas tran vos avg vout from=20u to=25u
-let vos_mv = vos * 1e3
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+reset
+option sparse
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
 echo "vos_mv = $&vos_mv"
 .endc
 .end

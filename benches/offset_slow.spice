@@ -2,8 +2,8 @@
 .include ../spice/avelo_filter.spice
 .include rig.spice
 
-vavdd avdd 0 pwl(0 0 5u {vdd})
-vdvdd dvdd 0 pwl(0 0 5u {dvdd})
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vrange range_drive 0 0
 rrange range_drive range 1k
 vref ref 0 1.0
@@ -15,10 +15,14 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 .save v(outp) v(outn)
 .control
 set num_threads=1
-tran 50n 25u 0 100n
-let vout = v(outp) - v(outn)
-meas tran vos avg vout from=20u to=25u
-let vos_mv = vos * 1e3
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart_temp=$temp
+alterparam opstart_fast=0
+reset
+option sparse
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
 echo "vos_mv = $&vos_mv"
 .endc
 .end

@@ -19,17 +19,18 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
+* operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
+* and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
 foreach level 1 0
   alterparam fast=$level
+  alterparam opstart_fast=$level
+  alterparam opstart_temp=$temp
   reset
-  * operating point as in ac_fast and ac_slow (docs/failures/operating-point.md): a transient from
-  * a supply ramp, 10 us from 5 us in fast, 15 us from 10 us in light-load; each ac its own
+  option sparse
   if $level eq 1
     set rng = fast
-    optran 0 0 0 50n 10u 5u
   else
     set rng = slow
-    optran 0 0 0 20n 15u 10u
   end
   ac dec 40 1k 3Meg
   * gain from avdd, dB; rejection is its negative
