@@ -21,6 +21,9 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .control
 set num_threads=1
+* the Sparse solver: with KLU the schematic's swapped integrators took some 40 Newton iterations
+* a time point and ran past 30 minutes (docs/failures/thd-schematic-swapped.md)
+option sparse
 tran 10n 25u 0 10n
 let vout = v(outp) - v(outn)
 set wr_singlescale
