@@ -148,8 +148,8 @@ aim (pending: ci_time). The spec check is bound by the cores: its runs add up to
 core-seconds, of which the 240 mismatch ac runs take 10,560, the CM-loop benches (four ac analyses
 each, every one after its own transient operating point) 7,070, func's three runs 2,790 and the 60
 offset runs of the stretch rows 3,540 (docs/runs.md). Every bench in CI runs on ngspice's KLU solver
-except the noise analyses and integ_gm (docs/failures/operating-point.md); no point, corner or
-sample is dropped to save time.
+except the noise analyses and integ_gm (docs/failures/operating-point.md) and thd_fast
+(docs/failures/thd-schematic-swapped.md); no point, corner or sample is dropped to save time.
 
 ## Layout
 

@@ -539,3 +539,31 @@ CM amplifiers' bias lines (ib_mc, ib_oc) to avdd raises the fast CM figure from 
 20.66 dB; 1 pF on the gm tails' bias lines or on vbpc moves it by less than 0.4 dB. The CM
 ripple above 100 kHz is what the CM loop, with its unity gain near 1 MHz, leaves of the current
 that the PMOS sources inject; more rejection there needs more CM loop gain, not layout.
+
+## thd_fast on the schematic, KLU and Sparse
+
+thd_fast at tt with the whole filter from its schematics (no extraction) stalled in ngspice's KLU
+solver with the swapped connection; the bench now takes the Sparse solver
+(docs/failures/thd-schematic-swapped.md). Wall-clock times, ngspice 45 on one thread, two runs at
+a time on this machine (8 cores) while other runs shared it.
+
+| netlist | point | KLU, commit 213acb3 | Sparse, commit 7265d62 | THD with Sparse |
+|---|---|---|---|---|
+| schematic | 2.7 V, -40 C | stopped at 20 min at 3 us of 25 us | 99 s | -64.026 dB |
+| schematic | 3.6 V, -40 C | stopped at 20 min at 3 us of 25 us | 81 s | -64.306 dB |
+| schematic | 2.7 V, 125 C | stopped at 20 min at 15 us of 25 us | 83 s | -76.912 dB |
+| schematic | 3.6 V, 125 C | stopped at 20 min at 10 us of 25 us | 100 s | -75.381 dB |
+| extracted | 2.7 V, -40 C | 160 s, -60.846 dB | 177 s | -60.846 dB |
+| extracted | 3.6 V, -40 C | 139 s, -61.081 dB | 180 s | -61.081 dB |
+| extracted | 2.7 V, 125 C | 138 s, -72.53 dB | 176 s | -72.53 dB |
+| extracted | 3.6 V, 125 C | 161 s, -71.612 dB | 177 s | -71.612 dB |
+
+Commands, one point each: `signoff sim signoff/avelo.toml thd_fast --corner tt --samples 0
+[--schematic] --at vdd=V --at temp=T --out build/thd/NAME`. The KLU runs on the schematic are the
+run.sp and cells.spice of that command at 213acb3, run alone in ngspice with the tran stopped
+each microsecond to print its progress (the same 10 ns maximum step). At the 125 C points their
+first 2 us took 3 Newton iterations an accepted time point; from the middle of the 5 us supply
+ramp on, and after it, about 45 (100 to 190 s for each microsecond). The extracted cell's THD is
+the same with either solver to the printed digit; Sparse costs it 10 to 30% more time. The
+schematic's THD lies 3.2 to 4.4 dB below the extracted cell's, and its HD2 (-177 to -179 dB) is
+the residue of an exactly symmetric netlist.
