@@ -137,6 +137,7 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make mismatch` | the cutoff's mismatch sweep outside CI: ac_fast and ac_slow with 200 samples at each corner's own point, and beside them the model's own cutoff over MODEL_SAMPLES (100) samples of both integrators and their references (CORNERS, SAMPLES, MODEL_SAMPLES, NETLIST=extracted or schematic, JOBS); results in `docs/runs.md` |
 | `make ctrl-flow` | `flow/ctrl_flow.sh`: the range controller avelo_ctrl through the kit's stock OpenROAD flow to detailed routing at 20 MHz, slow and fast corners, 5% derate, printing setup_slack_ns, hold_slack_ns and route_violations (work in build/ctrl_flow; `docs/ctrl.md`) |
 | `make plots` | reruns the datasheet's curves and draws its PNGs (matplotlib, in `.venv`) |
+| `make opstart` | refits Newton's start, `spice/avelo_opstart.spice` (each named net of avelo_core as a function of avdd and temperature, both ranges), to the opstart bench's operating points at the cube's supply and temperature ends of each corner and at tt, after a change to the circuit or its drawing (`tools/opstart.py`; `docs/failures/operating-point.md`) |
 | `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); results in `docs/model.md` |
 
 `.ci/run` installs the apt packages it uses (make, python3-venv) and calls `make check`, which makes

@@ -43,6 +43,15 @@ same to vps of gm_a). In the swapped connection gm_a's gates are all on the + si
 the - side, so unequal ripple on the two gm's tails reaches the output as a differential signal
 (docs/failures/avelo_integ-supply-ripple.md).
 
+**Names for Newton's start.** The well net of slices 2 to 10 of each gm (the input pair's common
+source, its well and the tail's drain) is written in the top cell as Metal3 text, not a pin,
+xgm_a_xs2_cs to xgm_b_xs10_cs in the order the tiles are placed, as the schematic names slice
+1's. The extraction keeps these names, so the filter's nodeset (spice/avelo_opstart.spice) reaches
+them; slices 2 to 10 are otherwise interchangeable to LVS and their nets are named by coordinates
+(docs/failures/operating-point.md). With them LVS still matches uniquely, and ac_fast at tt gives
+957.0397 kHz and -39.973 dB as before (`signoff sim signoff/avelo.toml ac_fast --corner tt
+--samples 0 --at vdd=3.3 --at temp=27`, extracted).
+
 ## Results
 
 `signoff run signoff/avelo_integ.toml --only drc,lvs,pex -j 2` on the layout of commit 79631fc;

@@ -213,9 +213,49 @@ extracted cell"):
   has vdd and dvdd as parameters but not the process or the temperature, so the rig cannot pick
   the set by corner.
 
-**Status.** No mend has landed: every bench keeps its transient operating point. A DC path alone
-does not answer the fast range, where every node has one. What would: Sparse for the operating
-point, and a start within some tens of mV for the named nets at every corner and sample, which
-one nodeset of fixed values does not give; or names (a label in the top cell, or a net at the gm
-level such as a common-source net) for the slices' nets. The trial switches also move the
-stopband by 0.6 dB, so they are not kept.
+Up to here no mend had landed; the trials below and the mend follow.
+
+## The mend: named wells and a nodeset that follows supply and temperature (R-11)
+
+Trials on hand decks, each the ac_fast circuit of `signoff sim signoff/avelo.toml ac_fast --corner
+tt --samples 0 --at vdd=3.3 --at temp=27` at commit 213acb3 (extracted avelo_integ, its wells
+still named by coordinates), `op` with Newton alone (`optran 1 0 0`), Sparse unless named, the
+nodeset taken from the same deck's transient point, rounded as named:
+
+| start | iterations |
+|---|---|
+| every net, full digits | 15 |
+| the named nets and the wells of slices 2 to 10, to 0.1 V | 37 (KLU: 37) |
+| the same, to 10 mV | 62 |
+| the signal nets at 1.0 V, en, en_b and bias_ok at their rails, and the wells to 0.1 V | fails |
+| tt's set to 0.1 V at slow and fast, 125 C, 3.6 V | 39 and 41 |
+| tt's set to 0.1 V at slow and fast, -40 C, 2.7 V | fails |
+| each net a + b vdd, fitted to five points (tt and the four extremes) | 8 of 11 points; fails at slow -40 C (2.7 and 3.6 V) and tt -40 C 2.7 V, where it misses by up to 0.19 V; with every net that it misses by more than 50 mV set exact, 41 |
+| each net a + b vdd + c (T - 27)/100, fitted to the eleven points | every point of the eleven, 32 to 46 iterations, largest miss 47 mV; KLU also every point, but 1357 and 4243 iterations at two |
+
+So Newton needs the wells of slices 2 to 10 and every named net within some tens of mV, and
+those nets follow the supply and the temperature far more than the process. Two more trials:
+a DC sweep of avdd from 0 V with every source scaled to it (Sparse, 50 mV steps) fell back to
+ngspice's transient at a point of the sweep, and was not pursued; and the transient start is not
+a settled point: at slow, -40 C, 2.7 V it put outp 0.16 mV from Newton's point (1.007436 against
+1.007277 V), and two transient starts at tt gave cutoffs 0.009% apart.
+
+**The mend.**
+- *Names.* layout/avelo_integ.py writes the well net of slices 2 to 10 of each gm in the top cell
+  as text (Metal3 text, not a pin), xgm_a_xs2_cs to xgm_b_xs10_cs, as the schematic's slice 1 is
+  named; the extraction keeps them, LVS matches uniquely, and the cutoff and stopband at tt are
+  unchanged to the printed digit (957.0397 kHz, -39.973 dB).
+- *The nodeset.* spice/avelo_opstart.spice, included inside avelo_core, gives every named net of
+  the core as a + b vdd + c (T - 27)/100 (+ d dvdd for bias_ok and the level shifter's node,
+  which follow the logic supply), one set for each range. tools/opstart.py fits it (`make
+  opstart`) to the opstart bench's solved points at the cube's supply and temperature ends of each
+  corner and at tt; it stops on a fit that misses a run by more than 60 mV.
+- *The benches.* Each small-signal and DC bench sets `opstart_temp` from ngspice's `$temp` (and
+  `opstart_fast` for light-load) with alterparam, resets, takes Sparse (reset brings back the
+  header's KLU), and solves its operating point by Newton: ac_fast, ac_slow, noise_fast,
+  noise_slow, cmfb_fast, cmfb_slow, cmfb_noload, psrr, integ_gm (its rig named as integrator M,
+  with spice/avelo_opstart_m.spice), and idd_fast, offset_fast and offset_slow, which were
+  transients from a supply ramp and are now DC. func, thd_fast, startup, power_order,
+  supply_good, adc_reset and margin_fast stay transients: their rows are about a transient.
+- *A DC path.* None added: in fast every node has one, and in light-load the off slices' nodes
+  are held by leakage, which Newton solved at every point from the nodeset.
