@@ -34,3 +34,12 @@ the first circuit"):
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run recorded in docs/runs.md for both ranges at 250 kS/s and 1 MS/s (-0.15 and -0.27 dB fast, -0.43 and -0.95 dB light-load); the 4 MS/s runs did not finish within the bench's time limit and were not repeated |
 | R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -39.2 dB fast and -44.0 dB light-load at tt, 3.3 V, 27 C with the extracted cell and the off slices' pull-up, -39.0 to -39.7 dB and -40.6 to -47.8 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |
 | R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere: stack margins 0.058 to 0.119 V, under 0.1 V at every cold point (docs/runs.md); docs/failures/margins-r7.md says why (pending) |
+
+Findings of the review of the drawn filter (AVELO design review of the plan, section "Review of
+the drawn filter"):
+
+| id | held by | status |
+|---|---|---|
+| R-11 | the benches of signoff/avelo.toml, each but func, thd_fast, startup, power_order, adc_reset and supply_good solving its operating point by Newton (docs/failures/operating-point.md, "The mend"); `make opstart` | built: Newton failed from SPICE's zero start because the wells of slices 2 to 10 and the named nets need a start within some tens of mV; the wells are now named in the drawn cell, and one nodeset (spice/avelo_opstart.spice) gives each named net as a function of avdd and temperature in both ranges; Newton converges at every point and sample run so far with no transient (docs/runs.md, "Solved operating points"); against the transient start at tt and at slow, -40 C, 2.7 V the cutoffs move by 0.053% at most, the CM-loop margins by 0.26 deg, the noise by 0.25%, and the light-load stopband at the slow point by 0.18 dB, where the transient start had not settled (a 150 us one agrees with Newton's to 0.001%); each bench's run is 2 to 8 times shorter at tt; CI's time in the README |
+| R-12 | DRC and LVS of avelo_integ (`signoff run signoff/avelo_integ.toml`); the rows of signoff/avelo.toml | built: the CM amplifier's pairs drawn MA1 MA2 MB2 MB1, the sense devices at the ends and the reference devices in the middle on one centroid, each pair in a well on its tail, zp and zn on short tracks rising mirrored about the pairs' centre (docs/layout.md); DRC 0 and LVS match at commit 79631fc |
+| R-13 | the port capacitances by side (`make portcap`, docs/layout.md); own rows psrr_diff_fast, psrr_diff_slow, psrr_cm_fast, psrr_cm_slow at every point (bench psrr) | ports matched by side within 2.1 fF to each supply (35 fF apart before); avdd to the differential output 60.0 dB or more in fast range and 52.1 dB or more in light-load at every point, no mismatch (33 dB before); 46.5 to 60.9 dB with 10 samples at tt (docs/runs.md); the path mended was the two gm's bias lanes (docs/failures/avelo_integ-supply-ripple.md); the fast-range CM row misses 20 dB at the 125 C points (19.6 dB) and stays pending |

@@ -646,3 +646,75 @@ ramp on, and after it, about 45 (100 to 190 s for each microsecond). The extract
 the same with either solver to the printed digit; Sparse costs it 10 to 30% more time. The
 schematic's THD lies 3.2 to 4.4 dB below the extracted cell's, and its HD2 (-177 to -179 dB) is
 the residue of an exactly symmetric netlist.
+
+## Solved operating points: each bench before and after (R-11)
+
+Before: commit 213acb3, where every small-signal bench took its operating point from a transient
+(`optran`) and idd_fast and the offset benches measured the end of a supply-ramp transient. After:
+the benches of commit 97d5ed3 with the nodeset of commit 0056830, each solving its operating
+point by Newton on Sparse from spice/avelo_opstart.spice (docs/failures/operating-point.md, "The
+mend"); the cell is the same extracted avelo_integ (C only) in both.
+
+**Time.** One run of each bench at tt, 3.3 V, 27 C, no mismatch, both sets at the same time on
+this 8-core machine, three runs of each set at a time and nothing else running: `signoff sim
+signoff/avelo.toml -j 3 BENCHES --corner tt --at vdd=3.3 --at temp=27 --samples 0` in a checkout of
+each commit. A run's time is from its deck's writing to its log's last write. "Transient starts"
+counts ngspice's "Transient op started" in the log (each ac or noise analysis makes its own
+operating point).
+
+| bench | before | after | transient starts before / after |
+|---|---|---|---|
+| ac_fast | 46 s | 16 s | 1 / 0 |
+| ac_slow | 83 s | 21 s | 1 / 0 |
+| noise_fast | 66 s | 21 s | 1 / 0 |
+| noise_slow | 78 s | 18 s | 1 / 0 |
+| cmfb_fast | 163 s | 54 s | 4 / 0 |
+| cmfb_slow | 297 s | 52 s | 4 / 0 |
+| cmfb_noload | 381 s | 105 s | 8 / 0 |
+| psrr | 116 s | 31 s | 2 / 0 |
+| idd_fast | 55 s | 22 s | 0 / 0 (a 60 us transient before) |
+| offset_fast | 45 s | 17 s | 0 / 0 (a 25 us transient before) |
+| offset_slow | 150 s | 19 s | 0 / 0 (a 25 us transient before) |
+| integ_gm | 28 s | 8 s | 1 / 0 |
+| all twelve | 1508 s | 384 s | |
+
+**Figures.** The same benches once at tt, 3.3 V, 27 C and once at slow, -40 C, 2.7 V (where
+gmin stepping used to fail), no mismatch; these runs shared the machine with others, so their
+times are not given. Each cell is before -> after.
+
+| bench, figure | tt, 27 C, 3.3 V | slow, -40 C, 2.7 V |
+|---|---|---|
+| ac_fast f3db | 957.040 -> 957.039 kHz (-0.0001%) | 815.756 -> 815.776 kHz (+0.003%) |
+| ac_fast stop_db | -39.973 -> -39.973 dB (0.000%) | -40.216 -> -40.215 dB (+0.002%) |
+| ac_slow f3db | 93.450 -> 93.443 kHz (-0.008%) | 79.918 -> 79.960 kHz (+0.053%) |
+| ac_slow stop_db | -44.311 -> -44.311 dB (-0.001%) | -47.050 -> -46.874 dB (0.37%, see below) |
+| noise_fast | 189.818 -> 189.818 uV (0.000%) | 161.110 -> 161.112 uV (+0.001%) |
+| noise_slow | 243.665 -> 243.957 uV (+0.12%) | 203.304 -> 203.811 uV (+0.25%) |
+| cmfb_fast pm M, O | 91.839 -> 91.839, 91.715 -> 91.716 deg | 91.720 -> 91.719, 91.893 -> 91.893 deg |
+| cmfb_slow pm M, O | 90.056 -> 90.059, 90.196 -> 90.179 deg | 90.078 -> 90.068, 90.500 -> 90.240 deg |
+| cmfb_noload pm fast M, O | 91.844 -> 91.844, 66.650 -> 66.651 deg | 91.724 -> 91.724, 65.953 -> 65.953 deg |
+| cmfb_noload pm light-load M, O | 90.056 -> 90.059, 90.470 -> 90.449 deg | 90.078 -> 90.068, 90.874 -> 90.611 deg |
+| psrr diff fast, slow | 60.154 -> 60.155, 52.538 -> 52.539 dB | 60.329 -> 60.339, 52.847 -> 52.877 dB |
+| psrr CM fast, slow | 19.992 -> 19.991, 20.626 -> 20.627 dB | 20.404 -> 20.402, 20.650 -> 20.657 dB |
+| idd_fast | 94.6549 -> 94.6549 uA | 64.017 -> 64.017 uA |
+| offset_fast | 6e-7 -> 2e-9 mV | 2e-6 -> 7e-9 mV |
+| offset_slow | -0.0192 -> 8e-7 mV | -0.0011 -> 1e-7 mV |
+| integ_gm | 20.1462 -> 20.1462 uS | 18.6395 -> 18.6396 uS |
+
+Every figure lies within the aims (f3db and stop_db 0.1%, margins 0.5 deg, noise 1%) but the
+light-load stopband at the slow point, 0.18 dB apart. There the transient start was the one off:
+the same deck with a 150 us transient start in place of 15 us (`optran 0 0 0 20n 150u 10u`, the
+run folder of the before run at slow, run alone in ngspice) gives 79.960 kHz and -46.874 dB,
+Newton's figures to 0.001%, against 79.918 kHz and -47.050 dB after 15 us: with nine slices of
+each gm off in light-load, their leakage-held nodes had not settled (as the note on the operating
+point found at 60 us). The light-load noise and CM-loop margins moved for the same reason. The
+offsets without mismatch, which must be zero for a symmetric netlist, fall from a transient's
+residue to below 1e-6 mV.
+
+**Every point and sample.** With the nodeset and no transient start: ac_fast and ac_slow at the
+twelve points of tt, slow and fast (`signoff sim signoff/avelo.toml -j 8 ac_fast ac_slow
+cmfb_noload --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 --samples 0`, nodeset of
+commit f01996b), and 240 mismatch runs, ten samples each of ac_fast and ac_slow at every point of
+their rows (`signoff sim signoff/avelo.toml -j 6 ac_fast ac_slow --corner tt,slow,fast --samples
+10`, nodeset of 0056830): no log holds "Transient op started". `make opstart` (commit f01996b)
+solved its 26 operating points by Newton from the nodeset in 108 s on 7 cores.
