@@ -28,6 +28,7 @@ set num_threads=1
 foreach level 1 0
   alterparam fast=$level
   alterparam opstart_fast=$level
+  alterparam opstart=1
   alterparam opstart_temp=$temp
   reset
   option sparse

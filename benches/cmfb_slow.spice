@@ -24,6 +24,7 @@ set num_threads=1
 * operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
 * and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
 * (each ac below solves its own)
+alterparam opstart=1
 alterparam opstart_temp=$temp
 alterparam opstart_fast=0
 reset

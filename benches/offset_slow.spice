@@ -17,6 +17,7 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 set num_threads=1
 * operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
 * and range (spice/avelo_opstart.spice, docs/failures/operating-point.md)
+alterparam opstart=1
 alterparam opstart_temp=$temp
 alterparam opstart_fast=0
 reset

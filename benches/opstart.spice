@@ -22,6 +22,7 @@ set wr_vecnames
 foreach level 1 0
   alterparam fast=$level
   alterparam opstart_fast=$level
+  alterparam opstart=1
   alterparam opstart_temp=$temp
   reset
   option sparse

@@ -2,8 +2,9 @@
 * Integrator M: x = in, y = out, z = M. Integrator O: x = M, y = z = out.
 * Vout/Vin = 1 / (1 + s Cm/gm + s^2 Cm Co/gm^2), so Butterworth needs Cm = 2 Co per side.
 .include avelo_integ.spice
-* Newton's start (avelo_opstart.spice): the range and temperature it is for, set by each bench
-.param opstart_fast=1 opstart_temp=27
+* Newton's start (avelo_opstart.spice): off unless a bench asks for it with opstart = 1, since a
+* transient from zero supplies starts from zero; the range and temperature it is for
+.param opstart=0 opstart_fast=1 opstart_temp=27
 
 .subckt avelo_core avdd avss dvdd inp inn outp outn vcm range bias_ok cmo_m cmi_m cmo_o cmi_o
 
@@ -38,5 +39,7 @@ cw_en_b en_b avss 40f
 cw_cmi_m cmi_m avss 10f
 cw_cmi_o cmi_o avss 10f
 * NEWTON'S START: the nets' intended voltages at this supply, temperature and range
+.if (opstart == 1)
 .include avelo_opstart.spice
+.endif
 .ends avelo_core
