@@ -250,8 +250,8 @@ a settled point: at slow, -40 C, 2.7 V it put outp 0.16 mV from Newton's point (
   which follow the logic supply), one set for each range. tools/opstart.py fits it (`make
   opstart`) to the opstart bench's solved points at the cube's supply and temperature ends of each
   corner and at tt; it stops on a fit that misses a run by more than 60 mV.
-- *The benches.* Each small-signal and DC bench sets `opstart_temp` from ngspice's `$temp` (and
-  `opstart_fast` for light-load) with alterparam, resets, takes Sparse (reset brings back the
+- *The benches.* Each small-signal and DC bench sets `opstart` to 1, `opstart_temp` from ngspice's
+  `$temp` (and `opstart_fast` for light-load) with alterparam, resets, takes Sparse (reset brings back the
   header's KLU), and solves its operating point by Newton: ac_fast, ac_slow, noise_fast,
   noise_slow, cmfb_fast, cmfb_slow, cmfb_noload, psrr, integ_gm (its rig named as integrator M,
   with spice/avelo_opstart_m.spice), and idd_fast, offset_fast and offset_slow, which were
@@ -259,3 +259,12 @@ a settled point: at slow, -40 C, 2.7 V it put outp 0.16 mV from Newton's point (
   supply_good, adc_reset and margin_fast stay transients: their rows are about a transient.
 - *A DC path.* None added: in fast every node has one, and in light-load the off slices' nodes
   are held by leakage, which Newton solved at every point from the nodeset.
+- *Only where asked.* A first CI run of the mend (commit 66350b2, stopped at 2,900 s) showed the
+  nodeset in every deck that includes avelo_core: the transients that start from zero supplies
+  (thd_fast, func, startup) began with gmin stepping from the nodeset's powered voltages instead
+  of the zero solution, and their runs took longer (thd_fast 211 s a run against about 150 s).
+  The include now stands inside `.if (opstart == 1)` in avelo_core, and only the benches that
+  solve an operating point set opstart = 1 before their reset (commit 7335d83); thd_fast at tt,
+  -40 C, 2.7 V then starts without gmin stepping and gives -60.846 dB as before, and startup at tt
+  steps gmin at its held-supply start exactly as at commit 213acb3.
+
