@@ -49,6 +49,10 @@ xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 .save v(avdd) v(dvdd) v(range) v(ready) v(sig) v(outp) v(outn) v(bias_ok)
 .control
 set num_threads=1
+* the Sparse solver: with KLU this run on the redrawn cell stalled at the slow corner (past 30
+* minutes in CI; 30 us took 115 s with Sparse against more than 150 s unfinished with KLU), as
+* thd_fast did on the schematic (docs/failures/thd-schematic-swapped.md)
+option sparse
 tran 10n 255u 0 20n
 let avdd = v(avdd)
 let dvdd = v(dvdd)
