@@ -26,12 +26,11 @@ Every figure below is marked by where it comes from:
 
 | run | command | netlist |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 50588b0 (the same figures as that of 4061705 wherever both have them), that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks | extracted |
+| CI | `.ci/run` on a clean clone of commit c350da7, that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks; the redrawn cell, every small-signal and DC bench from Newton's operating point | extracted |
 | plots | `make plots JOBS="-j 2"` at commit 735624f: ac_fast, ac_slow and noise_fast at tt (3.3 V, 27 C); ac_fast and ac_slow at the slow corner, 125 C, 2.7 V and at the fast corner, -40 C, 3.6 V; no mismatch | extracted |
 | mismatch | `make mismatch CORNERS=tt JOBS="-j 8"` at commit 5a9f6f7: 200 samples of ac_fast and ac_slow at tt, 3.3 V, 27 C, and 100 of the model's pair runs (model_ac_fast, model_ac_slow) | extracted; model |
 | mismatch, schematic | `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"` at commit 57ff93a: the same 200 samples on the schematic | schematic |
 | crossings | `make crossings` at commit 4061705: ss with bcs passives, ff with wcs, tt with each | extracted |
-| offset logs | the vos_mv lines of offset_slow's 30 sample logs in the CI run, one of which stopped; own arithmetic, not a signoff figure | extracted |
 | adc_reset | `signoff sim signoff/avelo.toml adc_reset --corner tt` | extracted |
 | noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
 | supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
@@ -39,13 +38,13 @@ Every figure below is marked by where it comes from:
 | psrr | `signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 3` (12 points, no mismatch) and `signoff sim signoff/avelo.toml psrr --corner tt --at vdd=3.3 --at temp=27 --samples 10 -j 2`, on the layout of commit 79631fc | extracted |
 
 The integrator cell was redrawn symmetric by side at commit dcede77 (docs/layout.md), with Cm cut
-from 54 to 53 um square to keep the cutoff centred. The runs plots, mismatch, crossings, offset
-logs, adc_reset and model above were made on the cell before that redraw, and their figures are
-that cell's; CI's figures are those of the run named in the README.
+from 54 to 53 um square to keep the cutoff centred. The runs plots, mismatch, crossings, adc_reset
+and model above were made on the cell before that redraw, and their figures are that cell's; CI's
+and psrr's figures are the redrawn cell's.
 
 The records of these runs are in Recorded runs (sections Mismatch sweep of the cutoff at tt,
 schematic; Datasheet curves; Crossings; ADC with a resetting sampling capacitor; Light-load noise;
-Supply-good thresholds over the whole cube; CI's run of commit 50588b0 on a clean clone).
+Supply-good thresholds over the whole cube; CI's run of commit c350da7 on a clean clone; Solved operating points).
 
 ## Pins
 
@@ -80,30 +79,30 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | -3 dB frequency at tt, no mismatch | 0.944 MHz | 92.3 kHz | | plots | extracted |
 | -3 dB frequency, slow corner, 125 C, 2.7 V, no mismatch | 761 kHz | 74.8 kHz | | plots | extracted |
 | -3 dB frequency, fast corner, -40 C, 3.6 V, no mismatch | 1.170 MHz | 113.9 kHz | | plots | extracted |
-| -3 dB frequency with mismatch, 12 points, 10 samples each | 0.746 to 1.220 MHz | 73.3 to 118.6 kHz | 0.65 to 1.35 MHz; 65 to 135 kHz | CI | extracted |
+| -3 dB frequency with mismatch, 12 points, 10 samples each | 0.757 to 1.227 MHz | 74.0 to 119.6 kHz | 0.65 to 1.35 MHz; 65 to 135 kHz | CI | extracted |
 | -3 dB frequency, model against transistors, 12 points | 0.008 to 0.042% apart (761.5 kHz to 1.170 MHz) | 74.8 to 114.0 kHz (model) | 4% (fast range) | model | model |
 | -3 dB frequency sigma from mismatch, tt | 21.5 kHz (2.28%) | 2.17 kHz (2.36%) | | mismatch | extracted |
 | the same, predicted by the model's pair runs | 22.7 kHz (2.41%) | 2.17 kHz (2.35%) | | mismatch | model |
 | passband peaking | 0.000 to 0.112 dB | 0.001 to 0.140 dB | | plots | extracted |
 | gain at 1 kHz (fast) and 100 Hz (light-load) | -0.006 to -0.008 dB | -0.006 to -0.008 dB | | plots | extracted |
-| THD, 1.2 Vpp at 200 kHz | -76.7 to -56.2 dB (worst slow, -40 C, 2.7 V) | not measured | -45 dB (stretch -55 dB) | CI | extracted |
+| THD, 1.2 Vpp at 200 kHz | -78.8 to -56.1 dB (worst slow, -40 C, 2.7 V) | not measured | -45 dB (stretch -55 dB) | CI | extracted |
 | output noise, 1 kHz to 2 MHz | 161 to 229 uV rms (worst fast, 125 C, 2.7 V); 190 uV at tt | 259 uV rms at tt | 250 uV, fast range | CI, plots; noise_slow | extracted; schematic |
 | supply current from avdd, 3.3 V, 27 C | 94.7 uA | not measured | 110 uA, fast range | CI | extracted |
-| output offset sigma, untrimmed, tt | 5.31 mV (30 samples) | 16.6 mV (29 samples) | 5 mV (stretch) | CI; offset logs | extracted |
-| CM-loop phase margin, node pair M, 2 pF load | 88.1 to 88.3 deg | 89.8 to 89.9 deg | 50 deg | CI | extracted |
-| CM-loop phase margin, node pair O, 2 pF load | 88.7 to 89.3 deg | 89.8 to 90.0 deg | 50 deg | CI | extracted |
-| CM-loop phase margin, outputs unloaded, M and O | 88.1 to 88.4, 78.5 to 80.3 deg | 89.8 to 89.9, 88.9 to 89.2 deg | 45 deg (own rows) | CI | extracted |
-| start-up, worse of a 20 us ramp and a release from zero current | 20.1 us at most | | 50 us | CI | extracted |
+| output offset sigma, untrimmed, tt | 5.71 mV (30 samples) | 16.81 mV (30 samples) | 5 mV (stretch) | CI | extracted |
+| CM-loop phase margin, node pair M, 2 pF load | 91.5 to 92.2 deg | 90.05 to 90.07 deg | 50 deg | CI | extracted |
+| CM-loop phase margin, node pair O, 2 pF load | 91.2 to 92.2 deg | 90.1 to 90.4 deg | 50 deg | CI | extracted |
+| CM-loop phase margin, outputs unloaded, M and O | 91.5 to 92.2, 65.4 to 67.4 deg | 90.05 to 90.07, 90.4 to 90.7 deg | 45 deg (own rows) | CI | extracted |
+| start-up, worse of a 20 us ramp and a release from zero current | 19.9 us at most | | 50 us | CI | extracted |
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
 | range-change settling | see below | see below | | CI | extracted |
-| supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.0 to 60.4 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr | extracted |
+| supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.0 to 60.4 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr, CI | extracted |
 | the same with 10 mismatch samples, tt | 52.9 to 60.9 dB | 46.5 to 53.6 dB | | psrr | extracted |
-| supply rejection, avdd to the output common mode, 12 points | 19.6 to 20.5 dB | 20.5 to 20.8 dB | 20 dB (own rows) | psrr | extracted |
+| supply rejection, avdd to the output common mode, 12 points | 19.6 to 20.5 dB (under 20 dB at the 125 C points; pending) | 20.5 to 20.8 dB | 20 dB (own rows) | psrr, CI | extracted |
 
-The light-load offset is 16.6 mV over the 29 samples that ran: the 30th stopped on
-'timestep too small' at the range pin's node during the supply ramp, so signoff gave no figure for
-the row (16.48 mV over all 30 in the CI run of 4061705, on the Sparse solver). The light-load offset misses the 5 mV stretch aim because one slice carries that range
-alone. THD and supply current have no light-load bench.
+The offsets come from a solved operating point in each sample, so all 30 samples of both ranges
+ran. The light-load offset misses the 5 mV stretch aim because one slice carries that range alone.
+The outputs' CM-loop margin unloaded in fast range fell from 78.5 to 80.3 deg on the cell before
+the redraw to 65.4 to 67.4 deg on the redrawn one (45 deg asked). THD and supply current have no light-load bench.
 
 ## Response, noise and mismatch
 
@@ -157,7 +156,7 @@ to fs C/gm (adc_reset run, tt, extracted):
 
 bias_ok rises once avdd is above the supply-good threshold and the reference current is above
 half its final value. The filter is settled (bias current within 5% of its final value and output
-common mode within 20 mV of vcm) 20.1 us at most after the start of a 20 us supply ramp or a
+common mode within 20 mV of vcm) 19.9 us at most after the start of a 20 us supply ramp or a
 release from zero current (CI, extracted). Over the whole cube of process, passives and
 temperature the threshold's static rise spans 2.21 to 2.94 V (supply-good, schematic), wider than
 the window from 2.25 V to the least supply; at the three corners and the four crossings it stays
@@ -166,9 +165,9 @@ inside it.
 The range-change settling time is not measured as a figure yet. The func bench requests light-load,
 fast and light-load again; avelo_ctrl, in the run by d_cosim at a 20 MHz clk, drives `range` and
 raises ready 5.00 us after the change to fast and 50.00 us after the change to light-load, and
-each window opens at ready's rise. In those windows the passband gain at f0/5 is -0.005 to
-+0.012 dB at tt, -0.056 to -0.054 dB at slow and +0.026 to +0.044 dB at fast, and the ripple at
-10 f0 over the signal is 0.61 to 0.62% at tt, 0.44 to 0.84% at slow and 0.44 to 0.81% at fast
+each window opens at ready's rise. In those windows the passband gain at f0/5 is +0.019 to
++0.042 dB at tt, -0.065 to -0.014 dB at slow and +0.041 to +0.066 dB at fast, and the ripple at
+10 f0 over the signal is 0.55 to 0.58% at tt, 0.43 to 0.83% at slow and 0.38 to 0.78% at fast
 (limit 3%; CI, extracted; docs/runs.md). avelo_ctrl's counts give these settling
 times at a 20 MHz clk, and longer at a slower one.
 

@@ -718,3 +718,28 @@ commit f01996b), and 240 mismatch runs, ten samples each of ac_fast and ac_slow 
 their rows (`signoff sim signoff/avelo.toml -j 6 ac_fast ac_slow --corner tt,slow,fast --samples
 10`, nodeset of 0056830): no log holds "Transient op started". `make opstart` (commit f01996b)
 solved its 26 operating points by Newton from the nodeset in 108 s on 7 cores.
+
+## CI's run of commit c350da7 on a clean clone
+
+`.ci/run` on a clean clone of commit c350da7 with an empty HOME, on this 8-core machine with
+nothing else running: 2513 s in all. `signoff run signoff/avelo.toml` ended SIGNOFF OPEN (spec
+2138 s; faults 311 s, 3 of 3 caught: the start-up gate, the bias resistor through
+f3db_fast_tt, the light-load count through ctrl_bench), and `signoff run
+signoff/avelo_integ.toml` ended SIGNOFF PASS (DRC, LVS, extraction, integ_gm, the layout fault). Its
+table is the README's. Unmet and pending: psrr_cm_fast, 19.63 dB at fast, 125 C, 2.7 V (limit 20
+dB). The only bench that signoff notes for a transient operating point is startup, whose rows are
+about a transient.
+
+Two CI runs before it did not end green, and are kept here as failures:
+
+- Commit 66350b2, stopped at about 2,900 s: the nodeset stood in every deck that includes
+  avelo_core, so the transients that start from zero supplies began with gmin stepping from it
+  (docs/failures/operating-point.md, "Only where asked").
+- Commit 7335d83, 3168 s, SIGNOFF FAIL: func at the slow corner had not finished after its 30
+  minutes (func at tt took 1508 s and at fast 1016 s, against 900 to 990 s on the cell before the
+  redraw). In a copy of that run's deck stopped at 30 us, Sparse took 115 s and KLU had not
+  reached 30 us after 150 s; func now takes Sparse (commit c350da7). Every other row of that run
+  gave the figures of the run of c350da7.
+
+Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds):
+func 3,397 (3), ac_slow 2,471 (120), ac_fast 2,072 (121), thd_fast 1,994 (12), model 1,054 (12), cmfb_noload 1,049 (12), startup 616 (3), offset_fast 600 (30), cmfb_slow 575 (12), offset_slow 504 (30), cmfb_fast 479 (12), psrr 374 (12), noise_fast 199 (12), ctrl_flow 72 (1), integ_gm 61 (12), idd_fast 14 (1), ctrl_bench 0 (1), ctrl_reset 0 (1) (runs in brackets); about 15,500 in all, against about 28,700 in the run of 50588b0.
