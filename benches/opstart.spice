@@ -26,8 +26,7 @@ foreach level 1 0
   alterparam opstart_temp=$temp
   reset
   option sparse
-  * Newton from the nodeset; where it fails, ngspice's transient start (ramp 10 us, run 15 us)
-  optran 1 1 1 20n 15u 10u
+  * operating point: Newton on Sparse from the nodeset of avelo_core, as the other benches
   op
   wrdata nets_{$level}.dat all
   let out_cm = (v(outp) + v(outn)) / 2

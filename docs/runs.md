@@ -717,7 +717,9 @@ cmfb_noload --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 --samples 0
 commit f01996b), and 240 mismatch runs, ten samples each of ac_fast and ac_slow at every point of
 their rows (`signoff sim signoff/avelo.toml -j 6 ac_fast ac_slow --corner tt,slow,fast --samples
 10`, nodeset of 0056830): no log holds "Transient op started". `make opstart` (commit f01996b)
-solved its 26 operating points by Newton from the nodeset in 108 s on 7 cores.
+solved its 26 operating points by Newton from the nodeset in 108 s on 7 cores. With the opstart bench's own transient
+fallback taken out (it now takes its operating point as the other benches do), `make opstart JOBS="-j 8"`
+solved the same 26 points by Newton in 78 s and wrote the same coefficients.
 
 ## CI's run of commit c350da7 on a clean clone
 
