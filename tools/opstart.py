@@ -73,8 +73,8 @@ def fit(points, values, logic=False):
     A = np.array([[1.0, vdd, (t - 27.0) / 100.0] + ([dvdd] if logic else []) for vdd, t, dvdd in points])
     y = np.array(values)
     coef, *_ = np.linalg.lstsq(A, y, rcond=None)
-    coef = list(coef) + ([] if logic else [0.0])
-    return coef, float(np.abs(A @ np.array(coef[:A.shape[1]]) - y).max())
+    miss = float(np.abs(A @ coef - y).max())
+    return list(coef) + ([] if logic else [0.0]), miss
 
 
 # the nets of the logic supply's domain: the supply-good output and the level shifter's nodes

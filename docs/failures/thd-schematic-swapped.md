@@ -75,3 +75,13 @@ schematic's residue. On the extracted cell the figures equal KLU's to the printe
 KLU and was not run here; it may stall the same way. The other transient benches (func, startup,
 offset_fast, offset_slow, idd_fast) run on the extracted cell in CI and were not tried on the
 schematic.
+
+## The same stall in func on the redrawn cell
+
+**Seen.** CI's run of commit 7335d83: func at the slow corner had not finished after its 30
+minutes, and func at tt took 1508 s against 900 to 990 s on the cell before the redraw; the
+extracted netlist of the redrawn cell, on KLU, ran into the same slow Newton as the swapped
+schematic above. **Cause.** KLU on this matrix, as above; not shown to which pivot. **Evidence.**
+The run's own deck at slow, stopped at 30 us and run alone: Sparse ended in 115 s, KLU had not
+reached 30 us after 150 s. **Fix.** func takes Sparse (commit c350da7); in CI's run of c350da7 its
+three runs took about 19 minutes each and met every row (docs/runs.md).
