@@ -42,9 +42,10 @@ def passives(filter_text):
     core = above["avelo_core"][1]
     ports = above["avelo_ports"][1]
 
-    cm = [fields for fields in core if len(fields) > 3 and fields[3] == "cap_cmim"]
+    # Cm is the cap_cmim on M's node pair; others (the bias lines' decoupling) are not in the signal path
+    cm = [fields for fields in core if len(fields) > 3 and fields[3] == "cap_cmim" and {"mp", "mn"} & set(fields[1:3])]
     sides = {fields[1]: fields for fields in cm}
-    if set(sides) != {"mp", "mn"} or sides["mp"][2:] != sides["mn"][2:]:
+    if len(cm) != 2 or set(sides) != {"mp", "mn"} or sides["mp"][2:] != sides["mn"][2:]:
         raise ModelError("avelo_core does not hold one equal cap_cmim on each of mp and mn")
 
     def per_side(body, p, n):

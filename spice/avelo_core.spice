@@ -18,6 +18,15 @@ xint_o avdd avss mp mn outp outn outp outn en en_b ib_oa ib_ob ib_oc vcm vbpc vb
 xcm_p mp avss cap_cmim w=53u l=53u m=1
 xcm_n mn avss cap_cmim w=53u l=53u m=1
 
+* CM AMPLIFIERS' BIAS HELD TO AVDD
+* An error in the CM amplifier's PMOS sources meets the loop at its input, so the loop does not
+* reduce it: a 1% lag of ib_mc behind avdd ripple at 0.5 MHz moves the output CM by about -37 dB.
+* 58 um square of MIM (about 5 pF) on each line holds its gates to avdd: psrr_cm_fast 19.6 to
+* 21.6 dB at ff, 125 C, 2.7 V (1 pF gave 20.3 dB, 3 pF 21.2 dB; docs/failures/psrr-cm-bias.md).
+* avdd on the bottom plate, whose own capacitance to the substrate then sits on the supply.
+xcd_mc ib_mc avdd cap_cmim w=58u l=58u m=1
+xcd_oc ib_oc avdd cap_cmim w=58u l=58u m=1
+
 * REFERENCES
 xbias avdd avss dvdd bias_ok ib_ma ib_mb ib_mc ib_oa ib_ob ib_oc ib_cb avelo_bias
 xcbias avdd avss ib_cb vbpc vbnc avelo_cbias

@@ -405,3 +405,35 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ModelError, match="SIGNOFF_HEADER is not set"):
         bench.main()
+
+
+# CM FROM THE FILTER'S OWN NETLIST
+
+PORTS = ".subckt avelo_ports ref sp sn inp inn vcm outp outn\nrinp sp inp 500\nrinn sn inn 500\ncadc_p outp 0 2p\ncadc_n outn 0 2p\n.ends\n"
+
+
+def core_with(*lines):
+    return ".subckt avelo_core inp inn outp outn\n" + "\n".join(lines) + "\n.ends\n" + PORTS
+
+
+def test_cm_read_beside_a_bias_line_decoupling_cap():
+    from model import bench
+    text = core_with("xcm_p mp avss cap_cmim w=53u l=53u m=1", "xcm_n mn avss cap_cmim w=53u l=53u m=1",
+                     "xcd_mc ib_mc avdd cap_cmim w=58u l=58u m=1", "cw_mp mp avss 40f")
+    read = bench.passives(text)
+    assert read["cm_instance"] == "cap_cmim w=53u l=53u m=1"
+    assert read["Cw_M"] == pytest.approx(40e-15)
+    assert read["Cadc"] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("lines", [
+    ("xcm_p mp avss cap_cmim w=53u l=53u m=1", "xcm_n mn avss cap_cmim w=54u l=53u m=1"),
+    ("xcm_n mn avss cap_cmim w=54u l=53u m=1", "xcm_p mp avss cap_cmim w=53u l=53u m=1"),
+    ("xcm_p mp avss cap_cmim w=53u l=53u m=1", "xcd_mc ib_mc avdd cap_cmim w=53u l=53u m=1"),
+    ("xcm_p mp avss cap_cmim w=53u l=53u m=1", "xcm_q mp avss cap_cmim w=53u l=53u m=1",
+     "xcm_n mn avss cap_cmim w=53u l=53u m=1"),
+])
+def test_cm_unequal_missing_or_doubled_fails(lines):
+    from model import bench
+    with pytest.raises(ModelError):
+        bench.passives(core_with(*lines))
