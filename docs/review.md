@@ -42,4 +42,4 @@ the drawn filter"):
 |---|---|---|
 | R-11 | the benches of signoff/avelo.toml, each but func, thd_fast, startup, power_order, adc_reset and supply_good solving its operating point by Newton (docs/failures/operating-point.md, "The mend"); `make opstart` | built: Newton failed from SPICE's zero start because the wells of slices 2 to 10 and the named nets need a start within some tens of mV; the wells are now named in the drawn cell, and one nodeset (spice/avelo_opstart.spice) gives each named net as a function of avdd and temperature in both ranges; Newton converges at every point and sample run so far with no transient (docs/runs.md, "Solved operating points"); against the transient start at tt and at slow, -40 C, 2.7 V the cutoffs move by 0.053% at most, the CM-loop margins by 0.26 deg, the noise by 0.25%, and the light-load stopband at the slow point by 0.18 dB, where the transient start had not settled (a 150 us one agrees with Newton's to 0.001%); each bench's run is 2 to 8 times shorter at tt; CI's time in the README |
 | R-12 | DRC and LVS of avelo_integ (`signoff run signoff/avelo_integ.toml`); the rows of signoff/avelo.toml | built: the CM amplifier's pairs drawn MA1 MA2 MB2 MB1, the sense devices at the ends and the reference devices in the middle on one centroid, each pair in a well on its tail, zp and zn on short tracks rising mirrored about the pairs' centre (docs/layout.md); DRC 0 and LVS match at commit 79631fc |
-| R-13 | the port capacitances by side (`make portcap`, docs/layout.md); own rows psrr_diff_fast, psrr_diff_slow, psrr_cm_fast, psrr_cm_slow at every point (bench psrr) | ports matched by side within 2.1 fF to each supply (35 fF apart before); avdd to the differential output 60.0 dB or more in fast range and 52.1 dB or more in light-load at every point, no mismatch (33 dB before); 46.5 to 60.9 dB with 10 samples at tt (docs/runs.md); the path mended was the two gm's bias lanes (docs/failures/avelo_integ-supply-ripple.md); the fast-range CM row misses 20 dB at the 125 C points (19.6 dB) and stays pending |
+| R-13 | the port capacitances by side (`make portcap`, docs/layout.md); own rows psrr_diff_fast, psrr_diff_slow, psrr_cm_fast, psrr_cm_slow at every point (bench psrr) | ports matched by side within 2.1 fF to each supply (35 fF apart before); avdd to the differential output 60.0 dB or more in fast range and 52.1 dB or more in light-load at every point, no mismatch (33 dB before); 46.5 to 60.9 dB with 10 samples at tt (docs/runs.md); the path mended was the two gm's bias lanes (docs/failures/avelo_integ-supply-ripple.md); the CM rows are met at every point since each CM amplifier's bias line is held to avdd by 5 pF (commit bdc2a81; fast 21.56 dB or more, 19.63 dB before; light-load 20.42 dB or more; docs/failures/psrr-cm-bias.md) |

@@ -539,6 +539,36 @@ CM amplifiers' bias lines (ib_mc, ib_oc) to avdd raises the fast CM figure from 
 20.66 dB; 1 pF on the gm tails' bias lines or on vbpc moves it by less than 0.4 dB. The CM
 ripple above 100 kHz is what the CM loop, with its unity gain near 1 MHz, leaves of the current
 that the PMOS sources inject; more rejection there needs more CM loop gain, not layout.
+## Supply rejection with the CM amplifiers' bias held to avdd
+
+Commit bdc2a81: a 58 um square MIM (about 5 pF) from ib_mc and from ib_oc to avdd in avelo_core
+(docs/failures/psrr-cm-bias.md), the integrator cell as drawn at 79631fc (extracted, C only),
+each ac after Newton's operating point from the nodeset:
+`signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 4 --samples 0` (12 points).
+
+| corner | diff fast | CM fast | diff light-load | CM light-load |
+|---|---|---|---|---|
+| tt | 60.56 to 60.84 | 21.68 to 22.61 | 52.52 to 52.55 | 20.52 to 20.64 |
+| slow | 60.60 to 60.90 | 21.76 to 22.69 | 52.86 to 52.89 | 20.63 to 20.75 |
+| fast | 60.49 to 60.75 | 21.56 to 22.49 | 52.11 to 52.15 | 20.42 to 20.55 |
+| limit | 50 | 20 | 50 | 20 |
+
+Every row is met at every point. The fast-range CM figure rose by about 2 dB (19.63 to 20.53 dB
+before) and its least now sits at 0.34 to 0.47 MHz; light-load CM moved by -0.1 to 0 dB and its
+least stays at 3 MHz, the band's end.
+
+Mismatch at tt, 3.3 V, 27 C, 10 samples (`signoff sim signoff/avelo.toml psrr --corner tt --at
+vdd=3.3 --at temp=27 --samples 10 -j 1`, extracted): diff fast 52.42 to 61.16 dB, diff light-load
+47.02 to 53.49 dB (sigma 2.5 dB; samples under 50 dB as before this change, where 46.5 to 53.6 dB),
+CM fast 21.68 to 22.29 dB, CM light-load 20.55 to 20.63 dB; without mismatch 60.65, 52.54, 22.14
+and 20.58 dB. The rows themselves are judged without mismatch.
+
+The same change, other rows at tt: `signoff sim signoff/avelo.toml startup model --corner tt -j 4
+--samples 0` and `signoff sim signoff/avelo.toml startup --corner slow,fast -j 2 --samples 0`:
+start-up 16.6 us at tt, 21.8 us at slow (19.9 us before, the capacitors charge with the CM
+amplifiers' bias) and 13.0 us at fast, limit 50 us; model_f3db 0.006 to 0.013 % at tt's four
+points (the model reads Cm beside the new capacitors).
+
 ## Solved operating points: the runs before a mend (R-11)
 
 Every small-signal bench once at tt and once at the slow corner's cold low end, commit a90f182,
