@@ -373,6 +373,42 @@ with nothing else running. The histogram docs/avelo_mismatch.png is drawn from t
 Not run: the slow and fast corners (800 transistor and 400 model runs, about 1.8 hours of the
 8 cores).
 
+## Mismatch sweep of the cutoff at slow and fast, extracted, on the redrawn cell
+
+At commit bdc2a81 (the redrawn integrator cell, extracted, C only, in both instances; each ac from
+Newton's operating point on Sparse), in a worktree of its own while other runs shared the
+machine:
+
+    make mismatch CORNERS=slow,fast SAMPLES=200 MODEL_SAMPLES=100 JOBS="-j 3"
+
+The slow corner ran whole (200 samples each of ac_fast and ac_slow at 2.7 V, -40 C, then 100 of
+the model's pair runs, model_ac_fast and model_ac_slow). The fast corner's model part was
+stopped before it began, for time, and the fast corner's transistor runs were made again alone
+with `make mismatch CORNERS=fast SAMPLES=200 MODEL_SAMPLES=0 JOBS="-j 3"` (3.6 V, 125 C); the
+slow corner's summary was then written by `python3 -m avelo.mismatch build/mismatch --samples 200
+--model-samples 100 --corners slow`.
+
+| bench | corner | samples | ran | failed | mean | sigma | sigma/mean | least | greatest |
+|---|---|---|---|---|---|---|---|---|---|
+| ac_fast | slow, 2.7 V, -40 C | 200 | 200 | none | 816.2 kHz | 24.01 kHz | 2.94% | 748.9 kHz | 883.0 kHz |
+| model_ac_fast | slow, 2.7 V, -40 C | 100 | 100 | none | 816.6 kHz | 25.21 kHz | 3.09% | 747.3 kHz | 878.8 kHz |
+| ac_slow | slow, 2.7 V, -40 C | 200 | 200 | none | 79.82 kHz | 2.443 kHz | 3.06% | 72.23 kHz | 86.97 kHz |
+| model_ac_slow | slow, 2.7 V, -40 C | 100 | 100 | none | 80.04 kHz | 2.471 kHz | 3.09% | 73.95 kHz | 85.63 kHz |
+| ac_fast | fast, 3.6 V, 125 C | 200 | 200 | none | 1121 kHz | 18.2 kHz | 1.62% | 1069 kHz | 1174 kHz |
+| ac_slow | fast, 3.6 V, 125 C | 200 | 200 | none | 109.0 kHz | 1.807 kHz | 1.66% | 103.7 kHz | 114.7 kHz |
+
+- Every sample of the 800 stays inside the rows' limits (650 to 1350 kHz, 65 to 135 kHz): the
+  least at slow are 15% and 11% above the lower limits, the greatest at fast 13% and 15% under
+  the upper.
+- The spread is widest at the slow corner, cold (2.94% and 3.06%), and narrowest at the fast
+  corner, hot (1.62% and 1.66%); at tt it was 2.28% and 2.36% (the cell before the redraw,
+  above). The model's pair runs predict the slow corner's sigma within 5% of itself (3.09%
+  against 2.94% fast, 3.09% against 3.06% light-load) and its mean within 0.3%.
+- Not run: the model's pair runs at the fast corner, and the tt corner on the redrawn cell.
+
+Time: at three runs at a time on a shared machine, about 40 minutes for each corner's 400
+transistor runs and 65 minutes for the slow corner's 200 model runs.
+
 ## Mismatch sweep of the cutoff at tt, schematic
 
 `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"`, that is `signoff sim
