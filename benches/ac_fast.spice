@@ -9,9 +9,15 @@ rrange range_drive range 1k
 vref ref 0 1.0
 vsp sp ref dc 0 ac 0.5
 vsn sn ref dc 0 ac 0.5 180
+* the filter is read only once the control section asks for Newton's start (opstart = 1), so the
+* deck's first reading, which only gives the control section $temp, parses no transistor
+.if (opstart == 1)
 xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
+.endif
 
+* only what the response reads
+.save v(outp) v(outn) v(sp) v(sn)
 .control
 set num_threads=1
 * operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature

@@ -13,7 +13,11 @@ vref ref 0 1.0
 rvcm ref vcm 1k
 rinp ref inp 500
 rinn ref inn 500
+* the filter is read only once the control section asks for Newton's start (opstart = 1), so the
+* deck's first reading, which only gives the control section $temp, parses no transistor
+.if (opstart == 1)
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok cmo_m cmi_m cmo_o cmi_o avelo_core
+.endif
 
 * INJECTION
 vinj_m cmi_m cmo_m dc 0 ac 0
@@ -21,10 +25,15 @@ iinj_m 0 cmi_m dc 0 ac 0
 vinj_o cmi_o cmo_o dc 0 ac 0
 iinj_o 0 cmi_o dc 0 ac 0
 
+* only what the loop gains read
+.save v(cmo_m) v(cmi_m) i(vinj_m) v(cmo_o) v(cmi_o) i(vinj_o)
 .control
 set num_threads=1
 * operating point: Newton on Sparse from the nodeset of avelo_core at this supply, temperature
 * and range (spice/avelo_opstart.spice, docs/failures/operating-point.md); each ac solves its own
+* each sweep, as in cmfb_fast and cmfb_slow: 20 points a decade, from over two decades under the
+* loops' unity-gain frequencies to over one decade above them; the margins are read at the first
+* crossing of unity
 foreach level 1 0
   alterparam fast=$level
   alterparam opstart_fast=$level
@@ -34,17 +43,21 @@ foreach level 1 0
   option sparse
   if $level eq 1
     set rng = fast
+    set fstart = 1k
+    set fstop = 100Meg
   else
     set rng = slow
+    set fstart = 100
+    set fstop = 10Meg
   end
   * M PAIR
   alter @vinj_m[acmag] = 1
-  ac dec 40 10 1G
+  ac dec 20 $fstart $fstop
   let tv = -v(cmo_m)/v(cmi_m)
   set tvplot = $curplot
   alter @vinj_m[acmag] = 0
   alter @iinj_m[acmag] = 1
-  ac dec 40 10 1G
+  ac dec 20 $fstart $fstop
   let ti = i(vinj_m)/(1 - i(vinj_m))
   let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
   let loop_mag = mag(loop)
@@ -61,12 +74,12 @@ foreach level 1 0
   alter @iinj_m[acmag] = 0
   * O PAIR
   alter @vinj_o[acmag] = 1
-  ac dec 40 10 1G
+  ac dec 20 $fstart $fstop
   let tv = -v(cmo_o)/v(cmi_o)
   set tvplot = $curplot
   alter @vinj_o[acmag] = 0
   alter @iinj_o[acmag] = 1
-  ac dec 40 10 1G
+  ac dec 20 $fstart $fstop
   let ti = i(vinj_o)/(1 - i(vinj_o))
   let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
   let loop_mag = mag(loop)

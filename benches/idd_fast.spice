@@ -9,8 +9,12 @@ rrange range_drive range 1k
 vref ref 0 1.0
 vsp sp ref 0
 vsn sn ref 0
+* the filter is read only once the control section asks for Newton's start (opstart = 1), so the
+* deck's first reading, which only gives the control section $temp, parses no transistor
+.if (opstart == 1)
 xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
+.endif
 
 .save i(vavdd)
 .control
