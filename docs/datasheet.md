@@ -29,13 +29,14 @@ Every figure below is marked by where it comes from:
 | CI | `.ci/run` on a clean clone of commit c350da7, that is `signoff run signoff/avelo.toml`: corners tt, slow and fast, each at 2.7 and 3.6 V and at -40 and 125 C where a row asks; the redrawn cell, every small-signal and DC bench from Newton's operating point | extracted |
 | plots | `make plots JOBS="-j 2"` at commit 735624f: ac_fast, ac_slow and noise_fast at tt (3.3 V, 27 C); ac_fast and ac_slow at the slow corner, 125 C, 2.7 V and at the fast corner, -40 C, 3.6 V; no mismatch | extracted |
 | mismatch | `make mismatch CORNERS=tt JOBS="-j 8"` at commit 5a9f6f7: 200 samples of ac_fast and ac_slow at tt, 3.3 V, 27 C, and 100 of the model's pair runs (model_ac_fast, model_ac_slow) | extracted; model |
+| mismatch, slow and fast | `make mismatch CORNERS=slow,fast SAMPLES=200 MODEL_SAMPLES=100 JOBS="-j 3"` at commit bdc2a81 (the fast corner's model part not run): 200 samples of ac_fast and ac_slow at slow, 2.7 V, -40 C and at fast, 3.6 V, 125 C; 100 of the model's pair runs at slow | extracted; model |
 | mismatch, schematic | `make mismatch CORNERS=tt SAMPLES=200 NETLIST=schematic JOBS="-j 2"` at commit 57ff93a: the same 200 samples on the schematic | schematic |
 | crossings | `make crossings` at commit 4061705: ss with bcs passives, ff with wcs, tt with each | extracted |
 | adc_reset | `signoff sim signoff/avelo.toml adc_reset --corner tt` | extracted |
 | noise_slow | `signoff sim signoff/avelo.toml noise_slow --corner tt --samples 0` | schematic |
 | supply-good | `make supply-good` at commit 9276091: avelo_bias alone, the whole cube of process, passives and temperature | schematic |
 | model | `signoff sim signoff/avelo.toml model --corner tt,slow,fast --at vdd=2.7,3.6 --at temp=-40,125 -j 2` at commit c99d01e (the model bench, 12 points, no mismatch) | model, beside the extracted transistors |
-| psrr | `signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 3` (12 points, no mismatch) and `signoff sim signoff/avelo.toml psrr --corner tt --at vdd=3.3 --at temp=27 --samples 10 -j 2`, on the layout of commit 79631fc | extracted |
+| psrr | `signoff sim signoff/avelo.toml psrr --corner tt,slow,fast -j 4 --samples 0` (12 points, no mismatch) and `signoff sim signoff/avelo.toml psrr --corner tt --at vdd=3.3 --at temp=27 --samples 10 -j 1`, at commit bdc2a81 (the CM amplifiers' bias held to avdd by 5 pF) | extracted |
 
 The integrator cell was redrawn symmetric by side at commit dcede77 (docs/layout.md), with Cm cut
 from 54 to 53 um square to keep the cutoff centred. The runs plots, mismatch, crossings, adc_reset
@@ -83,6 +84,9 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | -3 dB frequency, model against transistors, 12 points | 0.008 to 0.042% apart (761.5 kHz to 1.170 MHz) | 74.8 to 114.0 kHz (model) | 4% (fast range) | model | model |
 | -3 dB frequency sigma from mismatch, tt | 21.5 kHz (2.28%) | 2.17 kHz (2.36%) | | mismatch | extracted |
 | the same, predicted by the model's pair runs | 22.7 kHz (2.41%) | 2.17 kHz (2.35%) | | mismatch | model |
+| -3 dB frequency sigma from mismatch, slow corner, 2.7 V, -40 C (redrawn cell) | 24.0 kHz (2.94%) | 2.44 kHz (3.06%) | | mismatch, slow and fast | extracted |
+| the same, predicted by the model's pair runs | 25.2 kHz (3.09%) | 2.47 kHz (3.09%) | | mismatch, slow and fast | model |
+| -3 dB frequency sigma from mismatch, fast corner, 3.6 V, 125 C (redrawn cell) | 18.2 kHz (1.62%) | 1.81 kHz (1.66%) | | mismatch, slow and fast | extracted |
 | passband peaking | 0.000 to 0.112 dB | 0.001 to 0.140 dB | | plots | extracted |
 | gain at 1 kHz (fast) and 100 Hz (light-load) | -0.006 to -0.008 dB | -0.006 to -0.008 dB | | plots | extracted |
 | THD, 1.2 Vpp at 200 kHz | -78.8 to -56.1 dB (worst slow, -40 C, 2.7 V) | not measured | -45 dB (stretch -55 dB) | CI | extracted |
@@ -95,9 +99,9 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | start-up, worse of a 20 us ramp and a release from zero current | 19.9 us at most | | 50 us | CI | extracted |
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
 | range-change settling | see below | see below | | CI | extracted |
-| supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.0 to 60.4 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr, CI | extracted |
-| the same with 10 mismatch samples, tt | 52.9 to 60.9 dB | 46.5 to 53.6 dB | | psrr | extracted |
-| supply rejection, avdd to the output common mode, 12 points | 19.6 to 20.5 dB (under 20 dB at the 125 C points; pending) | 20.5 to 20.8 dB | 20 dB (own rows) | psrr, CI | extracted |
+| supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.5 to 60.9 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr | extracted |
+| the same with 10 mismatch samples, tt | 52.4 to 61.2 dB | 47.0 to 53.5 dB | | psrr | extracted |
+| supply rejection, avdd to the output common mode, 12 points | 21.6 to 22.7 dB | 20.4 to 20.8 dB | 20 dB (own rows) | psrr | extracted |
 
 The offsets come from a solved operating point in each sample, so all 30 samples of both ranges
 ran. The light-load offset misses the 5 mV stretch aim because one slice carries that range alone.
