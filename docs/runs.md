@@ -811,3 +811,23 @@ Two CI runs before it did not end green, and are kept here as failures:
 
 Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds):
 func 3,397 (3), ac_slow 2,471 (120), ac_fast 2,072 (121), thd_fast 1,994 (12), model 1,054 (12), cmfb_noload 1,049 (12), startup 616 (3), offset_fast 600 (30), cmfb_slow 575 (12), offset_slow 504 (30), cmfb_fast 479 (12), psrr 374 (12), noise_fast 199 (12), ctrl_flow 72 (1), integ_gm 61 (12), idd_fast 14 (1), ctrl_bench 0 (1), ctrl_reset 0 (1) (runs in brackets); about 15,500 in all, against about 28,700 in the run of 50588b0.
+
+## CI's run of commit a2f2696 on a clean clone
+
+`.ci/run` on a clean clone of commit a2f2696 with an empty HOME, on this 8-core machine while four
+to five other ngspice runs shared it (the benches' cost trials and, early on, nothing else):
+2771 s in all, user and system time 14,087 core-seconds (`time bash .ci/run`).
+`signoff run signoff/avelo.toml` ended SIGNOFF PASS (spec 2408 s, 35 of 35 items; faults
+caught), and `signoff run signoff/avelo_integ.toml` SIGNOFF PASS. Its table is the README's.
+This run holds the 5 pF bias decoupling of the CM amplifiers (psrr_cm_fast 21.561 dB at worst,
+psrr_cm_slow 20.416 dB) and the benches that read the filter once (one parse a run), the CM-loop
+sweeps at 20 points a decade, thd_fast from Newton's operating point over 15 us, and func ending
+at 247 us.
+
+Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds of
+wall time, inflated by the shared machine): ac_slow 4,277 (120), func 3,438 (3), ac_fast 2,675
+(121), thd_fast 1,559 (12), model 1,433 (12), cmfb_noload 913 (12), offset_fast 827 (30), startup
+683 (3), cmfb_fast 655 (12), cmfb_slow 604 (12), offset_slow 489 (30), psrr 304 (12), noise_fast
+222 (12), ctrl_flow 131 (1), integ_gm 84 (12), idd_fast 15 (1); 18,309 in all. An ac_slow run took
+35.6 s here against 20.6 s in the run of c350da7 on an idle machine, so these figures measure the
+sharing more than the benches; the run on an idle machine was not repeated.
