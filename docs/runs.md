@@ -812,6 +812,54 @@ Two CI runs before it did not end green, and are kept here as failures:
 Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds):
 func 3,397 (3), ac_slow 2,471 (120), ac_fast 2,072 (121), thd_fast 1,994 (12), model 1,054 (12), cmfb_noload 1,049 (12), startup 616 (3), offset_fast 600 (30), cmfb_slow 575 (12), offset_slow 504 (30), cmfb_fast 479 (12), psrr 374 (12), noise_fast 199 (12), ctrl_flow 72 (1), integ_gm 61 (12), idd_fast 14 (1), ctrl_bench 0 (1), ctrl_reset 0 (1) (runs in brackets); about 15,500 in all, against about 28,700 in the run of 50588b0.
 
+## Cost of a sign-off run
+
+CI's run of c350da7 spent about 15,500 core-seconds in the spec check's runs (above), where a
+2-core machine must stay within CI's two hours: 12,000 at most. The benches below were changed to
+cost less, each with the same points, corners and samples, and no row, limit or cell changed.
+Every figure here is on the extracted avelo_integ (C only) in both instances, the other blocks on
+their schematics, ngspice 45 on one thread; no figure is from the model but the model bench's
+own. The runs shared this 8-core machine with other work, so times are compared only between
+runs made at the same time (two before and two after at once); `signoff run` was not run for these trials.
+
+**Where a run's time went** (commit a3099a3; hand copies of `signoff sim` run folders with
+`rusage`, and `perf` on ngspice):
+
+- A small-signal or DC run (ac_fast at tt, 27 C, 3.3 V: 15 s) read its deck twice, 3.9 s with
+  ngspice's start and 3.2 s at the `reset` that brings in the nodeset at the run's temperature
+  (ngspice's expressions do not know the temperature, so the first reading cannot), then solved its
+  operating point in 6.2 s (38 Newton iterations: 4.5 s loading the matrix, most of it Sparse's
+  search for the elements of the 187 nodeset rows, which ngspice clears at each iteration that
+  holds the nodeset, 24% of the run's samples in `perf`; 1.4 s in two reorderings), and its 201 ac
+  points took 1.6 s. Each ac analysis solves its own operating point, so the CM-loop benches pay it
+  four times a range.
+- func (tt: 18,868 time points, about 60 ms each) steps at its 20 ns cap in power-up and
+  light-load (12,500 points), and at 2.4 ns on average from 135 to 150 us in fast range (6,300
+  points), where its 10 MHz tone sets the step: ngspice lowers trtol from 7 to 1 in a circuit with
+  XSPICE devices.
+- thd_fast stepped at its 10 ns cap through all of its 25 us (2,600 points), the first 5 us a
+  supply ramp.
+- model (slow corner, 96 s): its block runs of avelo_integ 77 s (eleven operating points by gmin
+  stepping on Sparse, about 4 s each), the ac_fast circuit 19 s.
+- startup (tt, 153 s): starts 0 and 1 52 and 55 s, start 2 34 s (1.5 ms of the whole filter,
+  unpowered, beside the reference it judges), each start's reading 3 s and the first reading,
+  which runs nothing, 3.5 s.
+
+**Kept on main** (merged at 6881a0f, and in CI's run of a2f2696 below):
+
+| commit | benches | change |
+|---|---|---|
+| 926004c | ac_fast, ac_slow, noise_fast, cmfb_fast, cmfb_slow, cmfb_noload, psrr, offset_fast, offset_slow, idd_fast | the filter's instances inside `.if (opstart == 1)`: the first reading parses no transistor, and the run reads the filter once; `.save` only the vectors read; the CM-loop sweeps at 20 points a decade from over two decades under the loops' unity-gain frequencies to over one decade above (cmfb_noload swept 10 Hz to 1 GHz at 40 before) |
+| 6f244a4 | thd_fast | from the operating point by Newton from the nodeset, 15 us, THD over 5 to 15 us; was a 5 us supply ramp and 25 us |
+| d993e23 | func | the change back to light-load asked for at 146 us (was 150 us) and the run's end at 247 us (was 255 us); everything up to the fast window's end is the same run |
+
+Each bench's time and figures before and after these commits were measured on a shared machine
+but are not recorded here; later trims (thd_fast's step cap, startup reading only its own
+circuit, integ_gm's single reading, the ac sweeps' lower start) were made after the merge, were
+not run in CI, and are not on main. Tried and dropped: KLU for the operating points
+(docs/failures/klu-op-singular-noise-node.md) and a longer step in func
+(docs/failures/func-longer-step.md).
+
 ## CI's run of commit a2f2696 on a clean clone
 
 `.ci/run` on a clean clone of commit a2f2696 with an empty HOME, on this 8-core machine while four
