@@ -9,7 +9,7 @@ SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := avelo_gm avelo_cmfb avelo_bias avelo_cbias avelo_ls
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-COSIM := build/cosim/avelo_ctrl_cosim.vvp
+COSIM := build/cosim/avelo_ctrl_cosim.vvp build/cosim/ready_replay.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
@@ -40,10 +40,11 @@ build/netlists/avelo_gm.spice: cells/avelo_gm_slice.sch cells/avelo_gm_slice.sym
 build/netlists/avelo_integ.spice: spice/avelo_integ.spice build/netlists/avelo_gm.spice build/netlists/avelo_cmfb.spice
 	cat $^ > $@
 
-# the range controller for the func deck's d_cosim (the wrapper first: its timescale carries on)
-$(COSIM): benches/avelo_ctrl_cosim.sv rtl/avelo_ctrl.sv
+# the range controller in Icarus: in func's d_cosim, and replayed by avelo.post on the ready
+# benches' runs (the bench's module first: its timescale carries on)
+build/cosim/%.vvp: benches/%.sv rtl/avelo_ctrl.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -Wno-timescale -s avelo_ctrl_cosim -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $^
 
 # LAYOUT of the integrator cell, from IHP's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -61,13 +62,13 @@ docs/avelo_cmfb.png docs/avelo_gm_slice.png: docs/%.png: cells/%.sch
 	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 800; exit' $*.sch < /dev/null
 
 # TESTS
-test: venv
+test: venv $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: the func run at the typical corner, on the extracted cell; then its phases as they end
 run: netlists layout venv
 	@rm -rf build/run
-	@echo "== func at tt: power-up in light-load, to fast and back (about 15 min on one core)"
+	@echo "== func at tt: power-up in light-load, to fast and back (about 30 min on one core)"
 	$(SIGNOFF) sim signoff/avelo.toml func --corner tt --out build/run
 	@echo "== func's phases, each at the time it ends (build/run/spec/func/tt/func.dat)"
 	@$(PYTHON) -m avelo.post func --phases build/run/spec/func/tt

@@ -1,11 +1,14 @@
-"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|margin|func [--phases] [DIR].
+"""Figures from the transient benches' waveforms: python3 -m avelo.post thd|margin|func|ready [--phases] [DIR].
 
 func --phases prints the func run's phases in the order they end (power-up, each range change and
-each window), for make run; the figures are func's own.
+each window), for make run; the figures are func's own. ready reads the ready_light and ready_fast
+runs: the output's error at ready's rise after the power-up and after the range change, and the
+time the output takes to settle after each.
 """
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -21,12 +24,18 @@ THD_HARMONICS = 9
 RANGES = {
     # range level: (name, f0, avelo_ctrl's settling count after a change)
     0: ("light", 100e3, 50e-6),
-    1: ("fast", 1e6, 5e-6),
+    1: ("fast", 1e6, 10e-6),
 }
 SETTLE_TOLERANCE = 0.01    # ready may rise this share of the settling count early: the range pin's own delay
 SIGNAL_PERIODS = 1         # whole periods of f0/5 in each window: both tones whole, so each is read alone
 GAIN_DB_TOLERANCE = 0.5    # a window whose passband gain is off by more fails the run
 RANGE_LABELS = {0: "light-load", 1: "fast"}
+
+# READY BENCHES
+SETTLE_BAND = 6e-3        # V differential: 1% of the 0.6 V peak full scale, the range-change budget's "settled to 1%"
+SETTLED_SPAN = 5e-6       # the last 5 us of a segment must be flat to FLAT_BAND: its last 1 us is the settled output
+SETTLED_AVERAGE = 1e-6
+FLAT_BAND = 0.6e-3        # a tenth of SETTLE_BAND
 
 
 def thd_figures(columns):
@@ -181,12 +190,199 @@ def print_phases(columns):
     return 1 if failed else 0
 
 
+def settled_value(time, vout, begin, stop, what):
+    """The output's mean over the last SETTLED_AVERAGE before stop; fails unless the last SETTLED_SPAN is flat."""
+    if stop - SETTLED_SPAN < begin:
+        raise spectrum.WaveformError(f"{what}: the segment is shorter than {SETTLED_SPAN * 1e6:g} us")
+    # a segment's stop is its neighbour's first point, or the run's last
+    before = (time < stop) | (stop == time[-1])
+    tail = (time >= stop - SETTLED_SPAN) & before
+    last = (time >= stop - SETTLED_AVERAGE) & before
+    if np.count_nonzero(last) < 2:
+        raise spectrum.WaveformError(f"{what}: too few points in the last {SETTLED_AVERAGE * 1e6:g} us")
+    span = float(np.ptp(vout[tail]))
+    if span > FLAT_BAND:
+        raise spectrum.WaveformError(
+            f"{what}: the output moves {span * 1e3:.2f} mV in the last {SETTLED_SPAN * 1e6:g} us of its segment, "
+            f"more than {FLAT_BAND * 1e3:g} mV: not settled, so no error can be read")
+    return float(np.mean(vout[last]))
+
+
+def crossing(time, level, at, threshold):
+    """The instant, between the point before at and at, where level crosses threshold (at: a first point past it)."""
+    j = int(np.searchsorted(time, at))
+    if j == 0:
+        return float(at)
+    v0, v1 = level[j - 1], level[j]
+    if v0 == v1:
+        return float(at)
+    return float(time[j - 1] + (time[j] - time[j - 1]) * (threshold - v0) / (v1 - v0))
+
+
+def value_at(time, value, at):
+    """value linearly interpolated at the instant at."""
+    return float(np.interp(at, time, value))
+
+
+def settling_time(time, vout, settled, begin, stop):
+    """Time from begin until the output stays within SETTLE_BAND of settled up to stop (0 if it already is)."""
+    inside = (time >= begin) & ((time < stop) | (stop == time[-1]))
+    outside = inside & (np.abs(vout - settled) > SETTLE_BAND)
+    if not np.any(outside):
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last + 1 >= len(time):
+        return float(time[last] - begin)
+    # the crossing back into the band, between the last point outside and the next
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(vout[last] - settled), abs(vout[last + 1] - settled)
+    crossing = t0 + (t1 - t0) * (e0 - SETTLE_BAND) / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - begin)
+
+
+REPLAY = os.path.join("build", "cosim", "ready_replay.vvp")   # made by make netlists
+RANGE_MATCH = 10e-9      # s: the range pin's move, past the controller's buffer, against the controller's
+
+
+def replay_controller(rst_at, req0, req_at, ok_at, stop):
+    """avelo_ctrl replayed in Icarus (benches/ready_replay.sv): each change of range and ready as (time, level)."""
+    if not os.path.exists(REPLAY):
+        raise spectrum.WaveformError(f"{REPLAY} is missing: make netlists builds it")
+    args = ["vvp", "-n", REPLAY, f"+rst={rst_at * 1e9:.3f}", f"+req0={req0}", f"+req={req_at * 1e9:.3f}",
+            f"+ok={ok_at * 1e9:.3f}", f"+stop={stop * 1e9:.3f}"]
+    try:
+        done = subprocess.run(args, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise spectrum.WaveformError(f"the controller's replay did not run: {error}") from error
+    if done.returncode != 0:
+        raise spectrum.WaveformError(f"the controller's replay ended with status {done.returncode}: {done.stdout.strip()}")
+    return parse_replay(done.stdout)
+
+
+def parse_replay(text):
+    """The replay's lines 'range|ready LEVEL NS' as {"range": [(s, level)], "ready": [...]}; others must be Icarus's own."""
+    edges = {"range": [], "ready": []}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in edges:
+            if len(fields) != 3 or fields[1] not in ("0", "1"):
+                raise spectrum.WaveformError(f"the controller's replay printed an unreadable line: {line!r}")
+            try:
+                at = float(fields[2]) * 1e-9
+            except ValueError as error:
+                raise spectrum.WaveformError(f"the controller's replay printed an unreadable line: {line!r}") from error
+            edges[fields[0]].append((at, int(fields[1])))
+        elif line.strip() and "$finish called" not in line:
+            raise spectrum.WaveformError(f"the controller's replay printed an unexpected line: {line!r}")
+    return edges
+
+
+def levels(edges):
+    """The new level at each change of a reset-low signal's (time, level) list (repeats of a level dropped)."""
+    return [level for level, _ in changes(edges)]
+
+
+def level_changes(edges):
+    """The times of the changes of a reset-low signal's (time, level) list (repeats of a level dropped)."""
+    return [at for _, at in changes(edges)]
+
+
+def changes(edges):
+    now, out = 0, []
+    for at, level in edges:
+        if level != now:
+            out.append((level, at))
+            now = level
+    return out
+
+
+def ready_figures(columns, controller=None):
+    """Power-up, then one range change: the output's error at ready's rise after each and its settling time.
+
+    The run gives rst_n's release, range_req's level and its one change, and bias_ok's rise; controller(rst_at,
+    req0, req_at, ok_at, stop) replays avelo_ctrl on them and gives its range and ready changes. The range pin's
+    moves in the run must be the controller's. The power-up segment runs from bias_ok's rise to the last move,
+    the change's from that move to the end of the run; in a power-up in fast, range moves to fast inside the
+    first segment, at reset's release. Each segment's settled output is its last SETTLED_AVERAGE. Settling
+    after the power-up is counted from bias_ok's rise, after the change from the range pin's move.
+    """
+    time = columns["time"]
+    for name in ("dvdd", "rst_n", "range_req", "range", "bias_ok", "vout"):
+        if name not in columns:
+            raise spectrum.WaveformError(f"the run has no {name} column")
+    vout = columns["vout"]
+    dvdd_level = columns["dvdd"][-1]
+    if not dvdd_level > 0:
+        raise spectrum.WaveformError("dvdd never rises")
+    half = dvdd_level / 2
+
+    def one_rise(name):
+        rises = rising_edges(time, columns[name], half)
+        if rises.size != 1:
+            raise spectrum.WaveformError(f"{name} rises {rises.size} times, not once")
+        return crossing(time, columns[name], rises[0], half)
+
+    rst_at = one_rise("rst_n")
+    ok_at = one_rise("bias_ok")
+    request = columns["range_req"]
+    req0 = int(request[0] > half)
+    req_edges = level_segments(time, request, half)
+    if len(req_edges) != 2:
+        raise spectrum.WaveformError(f"range_req changes {len(req_edges) - 1} times, not once")
+    req_at = crossing(time, request, req_edges[1][0], half)
+
+    # after bias_ok's rise: the power-up's range (reached, in a power-up in fast, at reset's release),
+    # then the change that the run asks for
+    moves = level_segments(time, columns["range"], half)
+    pin_moves = [crossing(time, columns["range"], start, half) for start, _, _ in moves[1:]]
+    segments = [segment for segment in moves if segment[1] > ok_at]
+    if len(segments) not in (2, 3):
+        raise spectrum.WaveformError(
+            f"the range pin moves {len(segments) - 1} times after bias_ok's rise, not once or twice")
+    (_, change_point, up_level), (_, end, change_level) = segments[-2:]
+    change = crossing(time, columns["range"], change_point, half)
+
+    edges = (controller or replay_controller)(rst_at, req0, req_at, ok_at, time[-1])
+    ctrl_moves = level_changes(edges["range"])
+    if len(ctrl_moves) != len(pin_moves) or any(abs(a - b) > RANGE_MATCH for a, b in zip(ctrl_moves, pin_moves)):
+        raise spectrum.WaveformError(
+            "the range pin did not move where the controller moves it: pin at "
+            + ", ".join(f"{at * 1e6:.4f}" for at in pin_moves) + " us, controller at "
+            + ", ".join(f"{at * 1e6:.4f}" for at in ctrl_moves) + " us")
+    rises = np.array([at for at, level in zip(level_changes(edges["ready"]), levels(edges["ready"])) if level == 1])
+
+    figures = {"up_range": RANGE_LABELS[up_level], "change_range": RANGE_LABELS[change_level],
+               "bias_ok_us": ok_at * 1e6, "change_us": change * 1e6}
+    for key, begin, stop in (("up", ok_at, change), ("change", change, end)):
+        inside = rises[(rises > begin) & (rises <= stop)]
+        what = "power-up" if key == "up" else "range change"
+        if inside.size != 1:
+            raise spectrum.WaveformError(f"ready rises {inside.size} times after the {what}, not once")
+        ready_at = float(inside[0])
+        settled = settled_value(time, vout, ready_at, stop, what)
+        figures[f"ready_{key}_us"] = (ready_at - begin) * 1e6
+        figures[f"err_{key}_mv"] = abs(value_at(time, vout, ready_at) - settled) * 1e3
+        figures[f"settle_{key}_us"] = settling_time(time, vout, settled, begin, stop) * 1e6
+    return figures
+
+
+def print_ready(figures):
+    print(f"power-up in {figures['up_range']}: bias_ok rises at {figures['bias_ok_us']:.2f} us, ready "
+          f"{figures['ready_up_us']:.2f} us later; the output settles to {SETTLE_BAND * 1e3:g} mV "
+          f"{figures['settle_up_us']:.2f} us after bias_ok's rise")
+    print(f"change to {figures['change_range']}: the range pin moves at {figures['change_us']:.2f} us, ready rises "
+          f"{figures['ready_change_us']:.2f} us later; the output settles {figures['settle_change_us']:.2f} us "
+          f"after the move")
+    for key in ("err_up_mv", "settle_up_us", "err_change_mv", "settle_change_us"):
+        print(f"{key} = {figures[key]:.4f}")
+
+
 def main(argv):
     phases = len(argv) > 2 and argv[1] == "func" and argv[2] == "--phases"
     if phases:
         argv = argv[:2] + argv[3:]
-    if len(argv) not in (2, 3) or argv[1] not in ("thd", "margin", "func"):
-        print("usage: python3 -m avelo.post thd|margin|func [--phases] [DIR]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("thd", "margin", "func", "ready"):
+        print("usage: python3 -m avelo.post thd|margin|func|ready [--phases] [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{argv[1]}.dat")
@@ -199,6 +395,9 @@ def main(argv):
             for key in ("thd_db", "hd2_db", "hd3_db"):
                 print(f"{key} = {figures[key]:.3f}")
             print(f"vout_pk = {figures['vout_pk']:.5f}")
+            return 0
+        if argv[1] == "ready":
+            print_ready(ready_figures(columns))
             return 0
         if argv[1] == "margin":
             figures = margin_figures(columns)

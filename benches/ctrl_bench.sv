@@ -2,9 +2,16 @@
 // self-checking bench of avelo_ctrl around a model of its rule
 module ctrl_bench;
 
-  // RULE
-  localparam real SETTLE_FAST_NS  = 5000.0;   // to fast
-  localparam real SETTLE_LIGHT_NS = 50000.0;  // to light-load
+  // RULE: the documented waits (README's pins, docs/ctrl.md), in clk cycles
+  localparam int WAIT_FAST  = 200;   // after a change to fast
+  localparam int WAIT_LONG  = 1000;  // after a change to light-load, and after bias_ok's rise in either range
+  // the filter's settling to 6 mV from the transistor runs (benches ready_light and ready_fast, the
+  // worst of the 12 points, extracted; docs/ctrl.md): ready must not rise before these, whatever
+  // the clock
+  localparam real SETTLE_TO_FAST_NS  = 6230.0;   // after the range pin's move to fast (slow, -40 C, 2.7 V)
+  localparam real SETTLE_TO_LIGHT_NS = 1640.0;   // after the move to light-load (slow, 125 C, 2.7 V)
+  localparam real SETTLE_UP_FAST_NS  = 13150.0;  // after bias_ok's rise, fast asked for (slow, -40 C, 3.6 V)
+  localparam real SETTLE_UP_LIGHT_NS = 16920.0;  // after bias_ok's rise, light-load (slow, -40 C, 2.7 V)
   localparam real PERIOD_MIN_NS   = 50.0;     // 20 MHz, the greatest clk
   localparam real PERIOD_MAX_NS   = 1000.0;   // 1 MHz, the least clk
 
@@ -21,36 +28,59 @@ module ctrl_bench;
 
   always #(period / 2.0) clk = ~clk;
 
-  function automatic real settle(input logic r);
-    return r ? SETTLE_FAST_NS : SETTLE_LIGHT_NS;
-  endfunction
-
-  // MODEL: count starts (range change, bias_ok rise, reset release)
+  // MODEL: count starts (range change, bias_ok rise, reset release). Each holds ready low for the
+  // longer of its documented wait and the filter's settling time, and wants it high after the wait.
   localparam int NEV = 4096;
   real ev_t[NEV];
-  real ev_settle[NEV];
+  real ev_low[NEV];          // ready low this long after the start
+  real ev_wait[NEV];         // the documented wait at this clock
   int  nev = 0;
   real req_change_t = -1.0e12;
   real ok_low_t = 0.0;       // bias_ok low, as seen from this time
 
-  task automatic add_event(input real t, input real s);
+  function automatic real longer(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
+
+  // a start at the same instant as the last one is one start to the synchronisers: the longer wait
+  task automatic add_event(input real t, input real settle, input int cycles);
+    real wait_ns;
+    wait_ns = cycles * period;
+    if (nev > 0 && ev_t[nev - 1] == t) begin
+      ev_low[nev - 1]  = longer(ev_low[nev - 1], longer(settle, wait_ns));
+      ev_wait[nev - 1] = longer(ev_wait[nev - 1], wait_ns);
+      return;
+    end
     if (nev == NEV) $fatal(1, "event log full");
     ev_t[nev] = t;
-    ev_settle[nev] = s;
+    ev_low[nev] = longer(settle, wait_ns);
+    ev_wait[nev] = wait_ns;
     nev++;
+  endtask
+
+  task automatic add_change(input real t, input logic to_fast);
+    if (to_fast) add_event(t, SETTLE_TO_FAST_NS, WAIT_FAST);
+    else add_event(t, SETTLE_TO_LIGHT_NS, WAIT_LONG);
+  endtask
+
+  task automatic add_power_up(input real t, input logic fast);
+    add_event(t, fast ? SETTLE_UP_FAST_NS : SETTLE_UP_LIGHT_NS, WAIT_LONG);
   endtask
 
   always @(range_req) if (rst_n === 1'b1) begin
     req_change_t = $realtime;
-    add_event($realtime, settle(range_req));
+    add_change($realtime, range_req);
   end
 
-  always @(posedge bias_ok) if (rst_n === 1'b1) add_event($realtime, settle(range_req));
+  always @(posedge bias_ok) if (rst_n === 1'b1) add_power_up($realtime, range_req);
   always @(negedge bias_ok) if (rst_n === 1'b1) ok_low_t = $realtime;
 
+  // out of reset, range is light-load: with fast asked for, that is a change; with bias_ok up, the
+  // synchronisers see it rise
   always @(posedge rst_n) begin
     req_change_t = $realtime;
-    add_event($realtime, settle(range_req));
+    if (bias_ok) add_power_up($realtime, range_req);
+    else add_change($realtime, range_req);
     if (!bias_ok) ok_low_t = $realtime;
   end
 
@@ -66,14 +96,13 @@ module ctrl_bench;
   endtask
 
   always @(negedge clk) begin : check
-    real t, lat_min, lat_max, grain, e, s, slow;
+    real t, lat_min, lat_max, grain, e, s;
     int  i;
     logic must_low, must_high;
     t = $realtime;
     lat_min = LAT_MIN * period;
     lat_max = LAT_MAX * period;
     grain = GRAIN * period;
-    slow = period / PERIOD_MIN_NS;  // the count is in cycles of the fastest clk
 
     if ((^{range, ready}) === 1'bx) begin
       f_unknown++;
@@ -96,11 +125,11 @@ module ctrl_bench;
       must_low = !bias_ok && (t - ok_low_t >= lat_max);
       i = nev - 1;
       while (i >= 0 && ev_t[i] > t - lat_max) i--;
-      if (i >= 0 && t < ev_t[i] + lat_min + ev_settle[i]) must_low = 1;
-      // ready high: bias_ok up and the latest count ended at this clk
+      if (i >= 0 && t < ev_t[i] + lat_min + ev_low[i]) must_low = 1;
+      // ready high: bias_ok up and the latest count's documented wait ended at this clk
       e = ev_t[nev - 1];
-      s = ev_settle[nev - 1];
-      must_high = bias_ok && (t >= e + lat_max + s * slow + grain);
+      s = ev_wait[nev - 1];
+      must_high = bias_ok && (t >= e + lat_max + s + grain);
       if (must_low) n_low++;
       if (must_high) n_high++;
       if (must_low && must_high) fail("model: ready both low and high");
@@ -127,8 +156,8 @@ module ctrl_bench;
 
   task automatic sequence_at(input real clk_period);
     real kf, kl;
-    kf = SETTLE_FAST_NS * clk_period / PERIOD_MIN_NS;   // counts at this clk
-    kl = SETTLE_LIGHT_NS * clk_period / PERIOD_MIN_NS;
+    kf = WAIT_FAST * clk_period;   // the waits at this clk
+    kl = WAIT_LONG * clk_period;
 
     // dvdd and clk up, avdd late: reset, then bias_ok long after
     rst_n = 0;
@@ -204,19 +233,33 @@ module ctrl_bench;
     bias_ok = 1;               // request and return together
     hold(1.5 * kf);
 
-    // reset with fast requested and bias_ok up
+    // reset with fast requested and bias_ok up: the long wait
     rst_n = 0;
     hold(5 * clk_period);
     rst_n = 1;
-    hold(1.5 * kf);
+    hold(1.2 * kl);
+    range_req = 0;
+    hold(1.2 * kl);
+
+    // power-up in fast: reset released with fast asked for, bias_ok rising later
+    rst_n = 0;
+    bias_ok = 0;
+    range_req = 1;
+    hold(5 * clk_period);
+    rst_n = 1;
+    hold(0.5 * kl);
+    bias_ok = 1;               // the long wait, not the fast one
+    hold(1.2 * kl);
     range_req = 0;
     hold(1.2 * kl);
   endtask
 
   initial begin
-    $display("rule: settling %0.0f us to fast, %0.0f us to light-load; clk %0.0f to %0.0f MHz",
-             SETTLE_FAST_NS / 1000.0, SETTLE_LIGHT_NS / 1000.0,
-             1000.0 / PERIOD_MAX_NS, 1000.0 / PERIOD_MIN_NS);
+    $display("rule: waits of %0d clk cycles after a change to fast, %0d after a change to light-load or bias_ok's rise; clk %0.0f to %0.0f MHz",
+             WAIT_FAST, WAIT_LONG, 1000.0 / PERIOD_MAX_NS, 1000.0 / PERIOD_MIN_NS);
+    $display("filter's settling: %0.2f us to fast, %0.2f us to light-load, %0.2f and %0.2f us after bias_ok's rise in fast and light-load",
+             SETTLE_TO_FAST_NS / 1000.0, SETTLE_TO_LIGHT_NS / 1000.0,
+             SETTLE_UP_FAST_NS / 1000.0, SETTLE_UP_LIGHT_NS / 1000.0);
     $display("tolerances: latency %0.0f to %0.0f clk periods, count granularity %0.0f period",
              LAT_MIN, LAT_MAX, GRAIN);
     sequence_at(PERIOD_MIN_NS);

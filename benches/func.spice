@@ -6,12 +6,12 @@
 .include ctrl_buffer.spice
 
 * avelo_ctrl raises ready 50 us after reset's release at 21 us (bias_ok rises on the supply ramp)
-* and after the change to light-load at t_light, 5 us after the change to fast at t_fast; avelo.post's
+* and after the change to light-load at t_light, 10 us after the change to fast at t_fast; avelo.post's
 * window is one period of the range's f0/5 from there. The change back to light-load is asked for
 * about 1 us after the fast window ends, and the run ends about 1 us after the last window: nothing
 * after a window is read (docs/runs.md, "Cost of a sign-off run"). Without the vvp (make netlists)
 * ngspice only warns, ready stays low, and avelo.post fails the run.
-.param t_fast=135u t_light=146u
+.param t_fast=135u t_light=151u
 
 * SUPPLIES
 vavdd avdd 0 pwl(0 0 20u {vdd})
@@ -55,7 +55,7 @@ set num_threads=1
 * minutes in CI; 30 us took 115 s with Sparse against more than 150 s unfinished with KLU), as
 * thd_fast did on the schematic (docs/failures/thd-schematic-swapped.md)
 option sparse
-tran 10n 247u 0 20n
+tran 10n 252u 0 20n
 let avdd = v(avdd)
 let dvdd = v(dvdd)
 let range = v(range)

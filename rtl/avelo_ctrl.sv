@@ -1,7 +1,7 @@
 // Range controller of the AVELO filter: synchronises range_req and bias_ok, drives range and holds ready low while the filter settles.
 module avelo_ctrl #(
-    parameter int FAST_CYCLES  = 100,   // 5 us at 20 MHz
-    parameter int LIGHT_CYCLES = 1000   // 50 us at 20 MHz
+    parameter int FAST_CYCLES  = 200,   // 10 us at 20 MHz: after a change to fast
+    parameter int LIGHT_CYCLES = 1000   // 50 us at 20 MHz: after a change to light-load and after bias_ok's rise
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -32,11 +32,13 @@ module avelo_ctrl #(
   assign ok_s  = ok_sync[1];
 
   // SETTLING COUNT
-  // a range change or a rise of bias_ok starts the count of the new range
-  logic         start;
+  // a range change starts the count of the new range; a rise of bias_ok (a power-up or a return
+  // from a dropout) starts the long count whatever the range, and wins over a change seen with it
+  logic         start, ok_rise;
   logic [W-1:0] count;
 
-  assign start = (req_s != range) || (ok_s && !ok_d);
+  assign ok_rise = ok_s && !ok_d;
+  assign start   = (req_s != range) || ok_rise;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -45,7 +47,7 @@ module avelo_ctrl #(
       ready <= 1'b0;
     end else begin
       range <= req_s;
-      if (start) count <= req_s ? W'(FAST_CYCLES - 1) : W'(LIGHT_CYCLES - 1);
+      if (start) count <= (req_s && !ok_rise) ? W'(FAST_CYCLES - 1) : W'(LIGHT_CYCLES - 1);
       else if (count != 0) count <= count - 1'b1;
       ready <= ok_s && !start && (count == 0);
     end

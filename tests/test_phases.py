@@ -26,15 +26,15 @@ def figures(text):
 def test_phases_in_the_order_they_end():
     phases = post.func_phases(phases_run(ripple=(0.01, 0.025, 0.005), gain=(1.0, 0.5, 1.0)))
     ends = [end for end, _, _ in phases]
-    assert ends == pytest.approx([71e-6, 121e-6, 140e-6, 145e-6, 200e-6, 250e-6], abs=1e-8)
+    assert ends == pytest.approx([71e-6, 121e-6, 145e-6, 150e-6, 205e-6, 255e-6], abs=1e-8)
     texts = [text for _, text, _ in phases]
     assert texts[0].startswith("power-up in light-load")
     assert "avdd up at 19.80 us" in texts[0] and "bias_ok rises at 15.00 us" in texts[0]
     assert "ready rises at 71.00 us" in texts[0]
     assert texts[2].startswith("change to fast: range rises at 135.00 us")
-    assert "ready rises again at 140.00 us, 5.00 us later" in texts[2]
-    assert texts[4].startswith("change to light-load: range falls at 150.00 us")
-    assert "ready rises again at 200.00 us, 50.00 us later" in texts[4]
+    assert "ready rises again at 145.00 us, 10.00 us later" in texts[2]
+    assert texts[4].startswith("change to light-load: range falls at 155.00 us")
+    assert "ready rises again at 205.00 us, 50.00 us later" in texts[4]
     assert [texts[1][:13], texts[3][:12], texts[5][:13]] == ["window light0", "window fast1", "window light2"]
 
 
@@ -50,7 +50,7 @@ def test_phases_printout(capsys):
     assert post.main(["post", "func", "--phases", str(CASES)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 6
-    assert lines[0].split()[:2] == ["71.00", "us"] and lines[-1].split()[:2] == ["250.00", "us"]
+    assert lines[0].split()[:2] == ["71.00", "us"] and lines[-1].split()[:2] == ["255.00", "us"]
     assert sum("ripple_pct = " in line and "gain_db = " in line for line in lines) == 3
 
 

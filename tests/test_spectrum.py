@@ -137,19 +137,19 @@ def test_margin_without_columns_fails():
 
 # FUNC WINDOWS
 
-READY_AT = (71e-6, 140e-6, 200e-6)   # reset released at 21 us + 50 us; 5 us after 135 us; 50 us after 150 us
+READY_AT = (71e-6, 145e-6, 205e-6)   # reset released at 21 us + 50 us; 10 us after 135 us; 50 us after 155 us
 
 
 def func_run(ripple=(0.01, 0.02, 0.01), gain=(1.0, 1.0, 1.0), ready_at=READY_AT):
-    """Power-up in light-load, fast from 135 us, light-load from 150 us; known tones in each, and ready
+    """Power-up in light-load, fast from 135 us, light-load from 155 us; known tones in each, and ready
     rising at ready_at in each segment (None: not at all) and falling at each change."""
-    time = jittered_time(260e-6, 5e-9)
+    time = jittered_time(265e-6, 5e-9)
     avdd = np.minimum(time / 20e-6, 1.0) * 3.3
     dvdd = np.minimum(time / 20e-6, 1.0) * 1.2
-    fast = (time >= 135e-6) & (time < 150e-6)
+    fast = (time >= 135e-6) & (time < 155e-6)
     level = np.where(fast, dvdd, 0.0)
     segment = np.where(time < 135e-6, 0, np.where(fast, 1, 2))
-    ends = np.take(np.array([135e-6, 150e-6, np.inf]), segment)
+    ends = np.take(np.array([135e-6, 155e-6, np.inf]), segment)
     rises = np.take(np.array([np.inf if at is None else at for at in ready_at]), segment)
     ready = np.where((time >= rises) & (time < ends), dvdd, 0.0)
     f0 = np.where(fast, 1e6, 100e3)
@@ -170,8 +170,8 @@ def test_func_windows_open_at_ready():
 
 
 def test_func_later_ready_moves_the_window():
-    windows = post.func_windows(func_run(ready_at=(80e-6, 142.5e-6, 205e-6)))
-    assert [window[1] for window in windows] == pytest.approx((80e-6, 142.5e-6, 205e-6), abs=1e-8)
+    windows = post.func_windows(func_run(ready_at=(80e-6, 147.5e-6, 210e-6)))
+    assert [window[1] for window in windows] == pytest.approx((80e-6, 147.5e-6, 210e-6), abs=1e-8)
 
 
 def test_func_ready_before_power_is_not_a_window():
@@ -181,9 +181,9 @@ def test_func_ready_before_power_is_not_a_window():
 
 
 @pytest.mark.parametrize("ready_at, name", [
-    ((None, 140e-6, 200e-6), "light segment"),
-    ((71e-6, None, 200e-6), "fast segment"),
-    ((71e-6, 140e-6, None), "light segment"),
+    ((None, 145e-6, 205e-6), "light segment"),
+    ((71e-6, None, 205e-6), "fast segment"),
+    ((71e-6, 145e-6, None), "light segment"),
 ])
 def test_func_without_ready_rise_fails(ready_at, name):
     with pytest.raises(spectrum.WaveformError, match=f"ready does not rise in the {name}"):
@@ -192,14 +192,14 @@ def test_func_without_ready_rise_fails(ready_at, name):
 
 def test_func_ready_held_through_a_change_fails():
     run = func_run()
-    run["ready"] = np.where(run["time"] >= 140e-6, run["dvdd"], run["ready"])
+    run["ready"] = np.where(run["time"] >= 145e-6, run["dvdd"], run["ready"])
     with pytest.raises(spectrum.WaveformError, match="ready does not rise in the light segment"):
         post.func_windows(run)
 
 
 @pytest.mark.parametrize("ready_at, name", [
-    ((71e-6, 137.5e-6, 200e-6), "fast"),
-    ((71e-6, 140e-6, 175e-6), "light"),
+    ((71e-6, 142.5e-6, 205e-6), "fast"),
+    ((71e-6, 145e-6, 180e-6), "light"),
 ])
 def test_func_ready_before_its_settling_count_fails(ready_at, name):
     with pytest.raises(spectrum.WaveformError, match=f"after the change to {name}, before its settling"):
@@ -208,13 +208,13 @@ def test_func_ready_before_its_settling_count_fails(ready_at, name):
 
 def test_func_ready_just_inside_its_tolerance_passes():
     # the range pin crosses after the controller's clock edge; ready counts from that edge
-    windows = post.func_windows(func_run(ready_at=(71e-6, 139.98e-6, 199.8e-6)))
-    assert [window[1] for window in windows] == pytest.approx((71e-6, 139.98e-6, 199.8e-6), abs=1e-8)
+    windows = post.func_windows(func_run(ready_at=(71e-6, 144.98e-6, 204.8e-6)))
+    assert [window[1] for window in windows] == pytest.approx((71e-6, 144.98e-6, 204.8e-6), abs=1e-8)
 
 
 def test_func_window_past_the_segment_fails():
     with pytest.raises(spectrum.WaveformError, match="too short"):
-        post.func_windows(func_run(ready_at=(71e-6, 146e-6, 200e-6)))
+        post.func_windows(func_run(ready_at=(71e-6, 151e-6, 205e-6)))
 
 
 def test_func_ready_never_rising_fails(capsys):

@@ -58,7 +58,7 @@ Supply-good thresholds over the whole cube; CI's run of commit c350da7 on a clea
 | vcm | in | avdd | the ADC's common-mode reference, 1.0 V; sets the output common mode; gates only |
 | range | in | dvdd | 1 = fast (1 MHz), 0 = light-load (100 kHz); light-load while dvdd is absent |
 | bias_ok | out | dvdd | high once avdd is above the supply-good threshold and the reference current is above half its final value; the threshold is 2.48 V rising and 2.42 V falling at tt, and its static rise spans 2.21 to 2.94 V over process, passives and temperature (supply-good, schematic) |
-| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 100 cycles after a change to fast and 1000 after a change to light-load or a rise of bias_ok, sized for clk at 20 MHz; clk runs from 1 to 20 MHz (ctrl_bench, failures = 0, at both ends; the waits are 20 times longer at 1 MHz). Through the kit's stock OpenROAD flow at 20 MHz with a 5% derate: setup slack 39.21 ns, hold slack 0.118 ns, no routing violation (`signoff sim signoff/avelo.toml ctrl_flow`). In the func run it drives `range` by d_cosim, and ready rises 5.00 us after the change to fast and 50.00 us after the change to light-load (signoff sim at tt and slow, extracted) |
+| clk, ready | in, out | dvdd | the range controller's clock and its settled flag; avelo_ctrl (rtl/avelo_ctrl.sv) counts 200 cycles after a change to fast and 1000 after a change to light-load and after each rise of bias_ok in either range, sized for clk at 20 MHz; clk runs from 1 to 20 MHz (ctrl_bench, failures = 0, at both ends; the waits are 20 times longer at 1 MHz). Through the kit's stock OpenROAD flow at 20 MHz with a 5% derate: setup slack 39.19 ns, hold slack 0.118 ns, no routing violation (`signoff sim signoff/avelo.toml ctrl_flow`). In the func run it drives `range` by d_cosim, and ready rises 10.00 us after the change to fast and 50.00 us after the change to light-load (`make run` at tt, extracted) |
 
 ## Operating conditions
 
@@ -98,7 +98,8 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | CM-loop phase margin, outputs unloaded, M and O | 91.5 to 92.2, 65.4 to 67.4 deg | 90.05 to 90.07, 90.4 to 90.7 deg | 45 deg (own rows) | CI | extracted |
 | start-up, worse of a 20 us ramp and a release from zero current | 19.9 us at most | | 50 us | CI | extracted |
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
-| range-change settling | see below | see below | | CI | extracted |
+| output's error at ready's rise, 12 points: after a change into the range; after a power-up in it | 0.0005 mV or less; 0 mV | 0.0001 mV or less; 0.0019 mV or less | 6 mV (own rows) | ready | extracted |
+| settling to 6 mV, 12 points: after a change into the range (from the range pin's move); after a power-up in it (from bias_ok's rise) | 3.31 to 6.23 us; 4.94 to 13.15 us | 1.16 to 1.64 us; 6.08 to 16.91 us | ready's wait: 10 us; 50 us (own rows) | ready | extracted |
 | supply rejection, avdd to the differential output, least from 1 kHz to 3 MHz, 12 points, no mismatch | 60.5 to 60.9 dB | 52.1 to 52.9 dB | 50 dB (own rows) | psrr | extracted |
 | the same with 10 mismatch samples, tt | 52.4 to 61.2 dB | 47.0 to 53.5 dB | | psrr | extracted |
 | supply rejection, avdd to the output common mode, 12 points | 21.6 to 22.7 dB | 20.4 to 20.8 dB | 20 dB (own rows) | psrr | extracted |
@@ -166,14 +167,21 @@ temperature the threshold's static rise spans 2.21 to 2.94 V (supply-good, schem
 the window from 2.25 V to the least supply; at the three corners and the four crossings it stays
 inside it.
 
-The range-change settling time is not measured as a figure yet. The func bench requests light-load,
-fast and light-load again; avelo_ctrl, in the run by d_cosim at a 20 MHz clk, drives `range` and
-raises ready 5.00 us after the change to fast and 50.00 us after the change to light-load, and
-each window opens at ready's rise. In those windows the passband gain at f0/5 is +0.019 to
-+0.042 dB at tt, -0.065 to -0.014 dB at slow and +0.041 to +0.066 dB at fast, and the ripple at
-10 f0 over the signal is 0.55 to 0.58% at tt, 0.43 to 0.83% at slow and 0.38 to 0.78% at fast
-(limit 3%; CI, extracted; docs/runs.md). avelo_ctrl's counts give these settling
-times at a 20 MHz clk, and longer at a slower one.
+The benches ready_light and ready_fast power the whole filter up on a 20 us ramp of both supplies
+(reset released at 21 us), with 0.3 V differential held at the input, in light-load and with fast
+asked for, and change range at 78 us; avelo_ctrl at a 20 MHz clk, the shortest waits, says when
+ready rises. At ready's rise the differential output is within 0.0019 mV of its settled value at
+every one of the 12 points (limit 6 mV, 1% of the 0.6 V peak full scale). The filter settles to
+6 mV in 3.31 to 6.23 us (worst slow, -40 C, 2.7 V) after a change to fast (ready waits 10 us) and 1.16 to 1.64 us after a change to
+light-load, and in 6.08 to 16.91 us after bias_ok's rise in a power-up in light-load and 4.94 to 13.15 us in
+a power-up with fast asked for (ready waits 50 us in each; `signoff sim signoff/avelo.toml ready_light ready_fast` at the 12 points, extracted). The budget of
+5 us to fast (AVELO architecture, Budgets) is missed at -40 C at tt and at the slow corner; ready's wait covers it.
+The func bench requests light-load, fast and light-load again; avelo_ctrl, in the run by d_cosim,
+drives `range` and each window opens at ready's rise. In those windows the passband gain at f0/5
+is +0.019 to +0.042 dB at tt, -0.065 to -0.014 dB at slow and +0.041 to +0.066 dB at fast, and the
+ripple at 10 f0 over the signal is 0.55 to 0.58% at tt, 0.43 to 0.83% at slow and 0.38 to 0.78% at
+fast (limit 3%; CI's run of a2f2696, extracted, with the 5 us wait of that commit; docs/runs.md).
+At a slower clk each wait is longer in proportion.
 
 ## Area
 
@@ -214,6 +222,6 @@ has the table by point.
 
 ## Not yet measured
 
-- Light-load THD and supply current; the range-change settling time as a figure of its own.
+- Light-load THD and supply current.
 - The mismatch sweep at the slow and fast corners (run at tt only, extracted and on the schematic).
 - Offset sigma of the light-load range as a signoff figure, over all 30 samples.
