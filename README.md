@@ -149,15 +149,15 @@ Tools the project needs: ngspice (45), xschem, KLayout (with IHP's PCells), Magi
 | `make model` | the model bench at the 12 points of its row (model against the extracted transistors' fast-range cutoff, and the model's THD, noise and topology comparison); results in `docs/model.md` |
 
 `.ci/run` installs the apt packages it uses (make, python3-venv) and calls `make check`, which makes
-`.venv`. On a clean clone of commit a2f2696 with an empty HOME, on this 8-core machine, it took
-2771 s (46 minutes; user and system time 14,087 core-seconds for the whole of it, build, tests,
-both configurations and the faults): `signoff run signoff/avelo.toml` ended SIGNOFF PASS after
-its spec check (2408 s), and `signoff run signoff/avelo_integ.toml` SIGNOFF PASS. Other
-simulations shared the machine during that run (four to five ngspice runs beside CI's eight), so
-its wall times are upper bounds: the spec check's runs add up to 18,309 core-seconds of wall time
-per run (docs/runs.md), against about 15,500 in the run of c350da7 on an idle machine. That is
-above the 30-minute aim and, at 14,087 core-seconds of processor time, at the edge of a 2-core
-machine's two hours (pending: ci_time). Every bench that CI runs, but func, thd_fast and startup,
+`.venv`. On a clean clone of commit 69161cc with an empty HOME, on this 8-core machine with
+nothing else running, it took 4219 s (70 minutes; user and system time 29,946 core-seconds for the
+whole of it, build, tests, both configurations and the faults): `signoff run signoff/avelo.toml`
+ended SIGNOFF PASS after its spec check (3689 s, 43 of 43 items) and its faults (448 s), and
+`signoff run signoff/avelo_integ.toml` SIGNOFF PASS. The two ready benches took 5,377
+core-seconds of it, func 5,378 (three runs of about 30 minutes); the other benches took 0.85 to 1.95
+times their time in the run of a2f2696 (docs/runs.md). That is far above the 30-minute aim
+and the 12,000 core-seconds that keep a 2-core machine within CI's two hours: about 4.2 hours on
+2 cores (pending: ci_time). Every bench that CI runs, but func, thd_fast and startup,
 solves its operating point by Newton from the filter's nodeset, reading the filter once
 (docs/failures/operating-point.md); signoff notes a transient operating point only for startup.
 No point, corner or sample is dropped to save time.
@@ -193,7 +193,7 @@ with reasons:
 
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
 - the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
-- the CI time, 46 minutes on 8 cores on a shared machine, above its 30-minute aim, and its 14,087 core-seconds at the edge of a 2-core machine;
+- the CI time, 70 minutes on 8 cores, above its 30-minute aim, and its 29,946 core-seconds, about 4.2 hours on a 2-core machine, past CI's two hours;
 - the two stretch offset rows, unmet (5.69 mV fast, 16.87 mV light-load);
 - the mismatch sweep at tt on the redrawn cell and the model's part at the fast corner; at slow and fast, extracted, 200 samples give a cutoff sigma of 2.94% and 3.06% (slow, fast range and light-load; the model's sweep predicts 3.09% and 3.09%) and 1.62% and 1.66% (fast), every sample inside the rows (`make mismatch CORNERS=slow,fast`, docs/runs.md); at tt, before the redraw, 2.28% and 2.36%;
 

@@ -43,7 +43,8 @@ rise. 6 mV is 1% of the 0.6 V peak differential full scale, the range-change bud
 wait) hold them at the 12 points.
 
 `signoff sim signoff/avelo.toml ready_light ready_fast` at the 12 points (tt, slow and fast, each
-at 2.7 and 3.6 V and at -40 and 125 C), extracted integrator cell, on this controller:
+at 2.7 and 3.6 V and at -40 and 125 C), extracted integrator cell, on this controller; CI's run of
+69161cc gave the same figures:
 
 | event | ready's wait at 20 MHz | filter settled to 6 mV | where worst | error at ready's rise |
 |---|---|---|---|---|

@@ -178,9 +178,9 @@ a power-up with fast asked for (ready waits 50 us in each; `signoff sim signoff/
 5 us to fast (AVELO architecture, Budgets) is missed at -40 C at tt and at the slow corner; ready's wait covers it.
 The func bench requests light-load, fast and light-load again; avelo_ctrl, in the run by d_cosim,
 drives `range` and each window opens at ready's rise. In those windows the passband gain at f0/5
-is +0.019 to +0.042 dB at tt, -0.065 to -0.014 dB at slow and +0.041 to +0.066 dB at fast, and the
-ripple at 10 f0 over the signal is 0.55 to 0.58% at tt, 0.43 to 0.83% at slow and 0.38 to 0.78% at
-fast (limit 3%; CI's run of a2f2696, extracted, with the 5 us wait of that commit; docs/runs.md).
+is +0.018 to +0.042 dB at tt, -0.034 to -0.014 dB at slow and +0.042 to +0.066 dB at fast, and the
+ripple at 10 f0 over the signal is 0.55 to 0.58% at tt, 0.43 to 0.68% at slow and 0.38 to 0.78% at
+fast (limit 3%; CI's run of 69161cc, extracted; docs/runs.md).
 At a slower clk each wait is longer in proportion.
 
 ## Area

@@ -879,3 +879,28 @@ wall time, inflated by the shared machine): ac_slow 4,277 (120), func 3,438 (3),
 222 (12), ctrl_flow 131 (1), integ_gm 84 (12), idd_fast 15 (1); 18,309 in all. An ac_slow run took
 35.6 s here against 20.6 s in the run of c350da7 on an idle machine, so these figures measure the
 sharing more than the benches; the run on an idle machine was not repeated.
+
+## CI's run of commit 69161cc on a clean clone
+
+`.ci/run` on a clean clone of commit 69161cc with an empty HOME, on this 8-core machine with nothing
+else running: 4219 s in all, user and system time 29,946 core-seconds (`time bash .ci/run`).
+`signoff run signoff/avelo.toml` ended SIGNOFF PASS (spec 3689 s, 43 of 43 items; faults 448 s,
+3 of 3 caught), and `signoff run signoff/avelo_integ.toml` SIGNOFF PASS. This run adds the
+benches ready_light and ready_fast (rows ready_error_* and settle_*, the same figures as the
+`signoff sim` run at the 12 points in docs/ctrl.md) and holds avelo_ctrl's 200-cycle wait after a
+change to fast, with func's fast segment 5 us longer (run to 252 us). func's windows: ripple 0.553
+to 0.584% and gain +0.018 to +0.042 dB at tt, 0.43 to 0.68% and -0.034 to -0.014 dB at slow,
+0.38 to 0.78% and +0.042 to +0.066 dB at fast.
+
+Time by bench, the sum over its runs of each run folder's time from deck to log (core-seconds of
+wall time, eight runs at a time): func 5,378 (3), ac_slow 4,855 (120), ac_fast 3,311 (121),
+ready_fast 3,132 (12), ready_light 2,245 (12), thd_fast 1,795 (12), cmfb_noload 1,633 (12), model
+1,518 (12), cmfb_slow 1,034 (12), cmfb_fast 970 (12), startup 866 (3), offset_fast 706 (30),
+offset_slow 643 (30), psrr 594 (12), fault_startup_gate 592 (3), noise_fast 319 (12), ctrl_flow 93
+(1), integ_gm 82 (12), fault_bias_resistor 73 (1), idd_fast 25 (1); 29,865 in all. Against the run
+of a2f2696 (shared with other runs) the benches common to both took 0.85 (offset_fast) to 1.95
+(psrr) times as long. func alone on this machine, outside CI, took 1941 s at tt (`make run`); the
+deck of the controller before, 5 us shorter in fast range, had not ended after 21 minutes alone
+and was stopped, which points to the machine rather than the 5 us for most of func's rise from
+about 1,150 s a run.
+
