@@ -34,7 +34,7 @@ the first circuit"):
 | R-5 | adc_reset run (docs/runs.md); the ADC interface in the README's pins | interface stated; the run recorded in docs/runs.md for both ranges at 250 kS/s and 1 MS/s (-0.15 and -0.27 dB fast, -0.43 and -0.95 dB light-load); the 4 MS/s runs did not finish within the bench's time limit and were not repeated |
 | R-6 | stop_db printed by ac_fast and ac_slow at every point | built; -39.2 dB fast and -44.0 dB light-load at tt, 3.3 V, 27 C with the extracted cell and the off slices' pull-up, -39.0 to -39.7 dB and -40.6 to -47.8 dB at the crossings (docs/runs.md); neutralisation of the bridge is later work |
 | R-7 | noise_fast at every point; margin_fast run (make margins, schematic) | not met everywhere: stack margins 0.058 to 0.119 V, under 0.1 V at every cold point (docs/runs.md); docs/failures/margins-r7.md says why (pending) |
-| R-9 | own rows ready_error_* and settle_* (benches ready_light, ready_fast) at the 12 points; ctrl_bench with a power-up in fast | built: ready waits 200 cycles after a change to fast and 1000 after each bias_ok rise; error at ready's rise 0.0019 mV or less, settling to fast 6.23 us at worst (docs/ctrl.md) |
+| R-9 | rows ready_error_*, settle_* (ready_light, ready_fast, 12 points); ctrl_bench's power-up in fast | met: ready waits 200 cycles after a change to fast, 1000 after each bias_ok rise; error at ready 0.0019 mV at most (docs/ctrl.md) |
 
 Findings of the review of the drawn filter (AVELO design review of the plan, section "Review of
 the drawn filter"):
