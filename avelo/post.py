@@ -236,8 +236,8 @@ def settling_time(time, vout, settled, begin, stop):
     # the crossing back into the band, between the last point outside and the next
     t0, t1 = time[last], time[last + 1]
     e0, e1 = abs(vout[last] - settled), abs(vout[last + 1] - settled)
-    crossing = t0 + (t1 - t0) * (e0 - SETTLE_BAND) / (e0 - e1) if e0 != e1 else t1
-    return float(crossing - begin)
+    back = t0 + (t1 - t0) * (e0 - SETTLE_BAND) / (e0 - e1) if e0 != e1 else t1
+    return float(back - begin)
 
 
 REPLAY = os.path.join("build", "cosim", "ready_replay.vvp")   # made by make netlists
@@ -277,17 +277,8 @@ def parse_replay(text):
     return edges
 
 
-def levels(edges):
-    """The new level at each change of a reset-low signal's (time, level) list (repeats of a level dropped)."""
-    return [level for level, _ in changes(edges)]
-
-
-def level_changes(edges):
-    """The times of the changes of a reset-low signal's (time, level) list (repeats of a level dropped)."""
-    return [at for _, at in changes(edges)]
-
-
 def changes(edges):
+    """A reset-low signal's (time, level) list as (level, time) at each change of level (repeats dropped)."""
     now, out = 0, []
     for at, level in edges:
         if level != now:
@@ -343,13 +334,13 @@ def ready_figures(columns, controller=None):
     change = crossing(time, columns["range"], change_point, half)
 
     edges = (controller or replay_controller)(rst_at, req0, req_at, ok_at, time[-1])
-    ctrl_moves = level_changes(edges["range"])
+    ctrl_moves = [at for _, at in changes(edges["range"])]
     if len(ctrl_moves) != len(pin_moves) or any(abs(a - b) > RANGE_MATCH for a, b in zip(ctrl_moves, pin_moves)):
         raise spectrum.WaveformError(
             "the range pin did not move where the controller moves it: pin at "
             + ", ".join(f"{at * 1e6:.4f}" for at in pin_moves) + " us, controller at "
             + ", ".join(f"{at * 1e6:.4f}" for at in ctrl_moves) + " us")
-    rises = np.array([at for at, level in zip(level_changes(edges["ready"]), levels(edges["ready"])) if level == 1])
+    rises = np.array([at for level, at in changes(edges["ready"]) if level == 1])
 
     figures = {"up_range": RANGE_LABELS[up_level], "change_range": RANGE_LABELS[change_level],
                "bias_ok_us": ok_at * 1e6, "change_us": change * 1e6}

@@ -20,6 +20,7 @@ vreq range_req 0 pwl(0 {up_fast*dvdd} {t_change} {up_fast*dvdd} {t_change+10n} {
 * 1 to 5 ns after a whole 50 ns): 125 ns after reset's release (fast asked for) and after t_change.
 * Through the controller's own buffer (two inv_1) and 1 kohm to the pin, as in func.
 .param t_fast={up_fast ? 21u+125n : t_change+125n}
+* (in ready_light range never falls: t_light at 1 s, past the run)
 .param t_light={up_fast ? t_change+125n : 1}
 vrange_l range_l 0 pwl(0 0 {t_fast} 0 {t_fast+1n} {dvdd} {t_light} {dvdd} {t_light+1n} 0)
 xbuf range_l range_drive dvdd ctrl_buffer

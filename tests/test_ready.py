@@ -184,8 +184,8 @@ def test_replay_of_a_power_up_in_fast():
     # reset released at 21.001 us with fast asked for, bias_ok already up: range at the third clk edge
     # (21.125 us), ready 1000 cycles later; light-load asked for at 78.005 us
     edges = post.replay_controller(21.001e-6, 1, 78.005e-6, 18.92e-6, 140e-6)
-    assert post.level_changes(edges["range"]) == pytest.approx([21.125e-6, 78.125e-6], abs=1e-12)
-    assert post.levels(edges["range"]) == [1, 0]
+    assert [at for _, at in post.changes(edges["range"])] == pytest.approx([21.125e-6, 78.125e-6], abs=1e-12)
+    assert [level for level, _ in post.changes(edges["range"])] == [1, 0]
     ready = post.changes(edges["ready"])
     assert [level for level, _ in ready] == [1, 0, 1]
     assert [at for _, at in ready] == pytest.approx([71.125e-6, 78.125e-6, 128.125e-6], abs=1e-12)
@@ -194,7 +194,7 @@ def test_replay_of_a_power_up_in_fast():
 def test_replay_of_a_change_to_fast():
     # light-load from the start, bias_ok seen at reset's release, fast asked for at 78.005 us: 200 cycles
     edges = post.replay_controller(21.001e-6, 0, 78.005e-6, 18.92e-6, 100e-6)
-    assert post.level_changes(edges["range"]) == pytest.approx([78.125e-6], abs=1e-12)
+    assert [at for _, at in post.changes(edges["range"])] == pytest.approx([78.125e-6], abs=1e-12)
     rises = [at for level, at in post.changes(edges["ready"]) if level == 1]
     assert rises == pytest.approx([71.125e-6, 88.125e-6], abs=1e-12)
 
