@@ -192,7 +192,7 @@ run (`make crossings`) predates the redraw. Still open, and listed in `signoff/p
 with reasons:
 
 - the margins asked for by the second review (10% inside the noise limit, 0.1 V on every stack): the stacks keep 0.058 to 0.119 V (`make margins`), under 0.1 V at every cold point;
-- the avdd supply-good threshold: it meets its rows at the three corners and the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
+- the avdd supply-good threshold: it meets its rows at the three corners without mismatch and at the crossings run, but over the whole cube of process, passives and temperature (`make supply-good`) it rises at 2.94 V at ss with fast passives, hot, and falls at 2.15 V at ff with slow passives, cold; with mismatch, parts at the slow corner, 125 C, can rise above 2.7 V, and on a 2.7 V supply their bias_ok and ready never rise; a MOS threshold cannot hold the window there (`docs/failures/avelo_bias-supply-good-spread.md`);
 - the CI time, 70 minutes on 8 cores, above its 30-minute aim, and its 29,946 core-seconds, about 4.2 hours on a 2-core machine, past CI's two hours;
 - the two stretch offset rows, unmet (5.69 mV fast, 16.87 mV light-load);
 - the mismatch sweep at tt on the redrawn cell and the model's part at the fast corner; at slow and fast, extracted, 200 samples give a cutoff sigma of 2.94% and 3.06% (slow, fast range and light-load; the model's sweep predicts 3.09% and 3.09%) and 1.62% and 1.66% (fast), every sample inside the rows (`make mismatch CORNERS=slow,fast`, docs/runs.md); at tt, before the redraw, 2.28% and 2.36%;

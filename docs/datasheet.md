@@ -96,7 +96,7 @@ Limits are the specification's. Ranges run over the corners and points that the 
 | CM-loop phase margin, node pair M, 2 pF load | 91.5 to 92.2 deg | 90.05 to 90.07 deg | 50 deg | CI | extracted |
 | CM-loop phase margin, node pair O, 2 pF load | 91.2 to 92.2 deg | 90.1 to 90.4 deg | 50 deg | CI | extracted |
 | CM-loop phase margin, outputs unloaded, M and O | 91.5 to 92.2, 65.4 to 67.4 deg | 90.05 to 90.07, 90.4 to 90.7 deg | 45 deg (own rows) | CI | extracted |
-| start-up, worse of a 20 us ramp and a release from zero current | 19.9 us at most | | 50 us | CI | extracted |
+| start-up, worse of a 20 us ramp and a release from zero current, with `range` held fast | 21.843 us at most (slow corner) | settles later (the output common mode); not measured | 50 us | CI | extracted |
 | avdd at bias_ok's rise (20 us and 1 ms ramps), at its fall | 2.46 to 2.65 V; 2.38 to 2.49 V | | 2.25 to 2.7 V; above 2.25 V | CI | extracted |
 | output's error at ready's rise, 12 points: after a change into the range; after a power-up in it | 0.0005 mV or less; 0 mV | 0.0001 mV or less; 0.0019 mV or less | 6 mV (own rows) | ready | extracted |
 | settling to 6 mV, 12 points: after a change into the range (from the range pin's move); after a power-up in it (from bias_ok's rise) | 3.31 to 6.23 us; 4.94 to 13.15 us | 1.16 to 1.64 us; 6.08 to 16.91 us | ready's wait: 10 us; 50 us (own rows) | ready | extracted |
@@ -160,12 +160,15 @@ to fs C/gm (adc_reset run, tt, extracted):
 ## Start-up and range change
 
 bias_ok rises once avdd is above the supply-good threshold and the reference current is above
-half its final value. The filter is settled (bias current within 5% of its final value and output
-common mode within 20 mV of vcm) 19.9 us at most after the start of a 20 us supply ramp or a
-release from zero current (CI, extracted). Over the whole cube of process, passives and
-temperature the threshold's static rise spans 2.21 to 2.94 V (supply-good, schematic), wider than
-the window from 2.25 V to the least supply; at the three corners and the four crossings it stays
-inside it.
+half its final value. With `range` held fast, the filter is settled (bias current within 5% of its
+final value and output common mode within 20 mV of vcm) 21.843 us at most, at the slow corner,
+after the start of a 20 us supply ramp or a release from zero current (CI's run of a2f2696 in the
+README, extracted); in light-load, the range that avelo_ctrl holds through reset, the output
+common mode settles later. Over the whole cube of process, passives and temperature the
+threshold's static rise spans 2.21 to 2.94 V (supply-good, schematic), wider than the window from
+2.25 V to the least supply; at the three corners without mismatch and at the four crossings it
+stays inside it. With mismatch, parts at the slow corner, 125 C, can rise above 2.7 V; on a 2.7 V
+supply their bias_ok and ready never rise.
 
 The benches ready_light and ready_fast power the whole filter up on a 20 us ramp of both supplies
 (reset released at 21 us), with 0.3 V differential held at the input, in light-load and with fast

@@ -11,7 +11,9 @@ schematic, avdd swept up and down at 0.7 V/ms) shows two points outside the rows
   rises, and the filter never shows ready;
 - ff, wcs, -40 C: it rises at 2.206 V and falls at 2.148 V, under 2.25 V.
 
-The rows hold at the three corners of signoff/avelo.toml and at the four crossings run.
+The rows hold at the three corners of signoff/avelo.toml without mismatch and at the four
+crossings run. With mismatch, parts at the slow corner, 125 C, can rise above 2.7 V; on a 2.7 V
+supply their bias_ok and ready never rise.
 
 **Cause.** The trip is x = k avdd = Vgs(MUV) at MPY's current, a mirror of half the constant-gm
 reference, so the threshold's relative spread is that of MUV's gate voltage, plus that of the
@@ -42,7 +44,7 @@ fall below 0.55 V. Trial 3 keeps the greatest rise under 2.7 V at every point bu
 detectors takes the greatest or least of their thresholds, and both have their extremes at the
 same points.
 
-**Outcome.** Trial 1 stays: it meets every row at the three corners and at the crossings run. A
+**Outcome.** Trial 1 stays: it meets every row at the three corners without mismatch and at the crossings run. A
 threshold inside 2.25 to 2.7 V over the whole cube needs a reference that spreads a few percent,
 a bandgap on a bipolar device, which is outside the IP's device set (sg13_hv MOS, rppd,
 cap_cmim). The case stays in signoff/pending as crossing_bias_ok_threshold, with these figures.
