@@ -1,6 +1,7 @@
-* The circuit of the ready benches (ready_light, ready_fast), included by each after its .param line:
+* The circuit and run of the ready benches (ready_light, ready_fast), included by each after its .param line:
 * the whole filter from a power-up with a held input, and range moved where avelo_ctrl moves it.
-* up_fast is the range asked for from the start, t_change the time the other range is asked for.
+* up_fast is the range asked for from the start, t_change the time the other range is asked for,
+* t_stop the run's end.
 * avelo.post replays avelo_ctrl (benches/ready_replay.sv, clk 20 MHz) on this run's rst_n, range_req
 * and bias_ok, checks that range moved here when the controller moves it, and reads the output at
 * the controller's ready rises (docs/ctrl.md).
@@ -35,3 +36,24 @@ xports ref sp sn inp inn vcm outp outn avelo_ports
 xdut avdd 0 dvdd inp inn outp outn vcm range bias_ok avelo_filter
 
 .save v(dvdd) v(rst_n) v(range_req) v(range) v(bias_ok) v(outp) v(outn) v(vcm)
+
+.csparam t_stop={t_stop}
+
+.control
+set num_threads=1
+* Sparse, as in func: the whole filter's transients stall on KLU. 50 ns at most a step, as in
+* startup: with 100 ns and more the supply ramp stopped on 'timestep too small' at some points
+* (docs/failures/ready-before-settled.md)
+option sparse
+tran 10n $&t_stop 0 50n
+let dvdd = v(dvdd)
+let range = v(range)
+let rst_n = v(rst_n)
+let range_req = v(range_req)
+let bias_ok = v(bias_ok)
+let vout = v(outp) - v(outn)
+let vcmo = (v(outp) + v(outn))/2 - v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata ready.dat dvdd rst_n range_req range bias_ok vout vcmo
+.endc
