@@ -31,10 +31,9 @@ and the synchronisers' latency past 2 us; nothing was run there.
 ## Waits and the filter's settling
 
 The benches ready_light and ready_fast (`signoff/avelo.toml`) run the whole filter from a 20 us
-ramp of both supplies, reset released at 21 us, with avelo_ctrl in the run by d_cosim at a 20 MHz
-clk made inside its wrapper (`benches/avelo_ctrl_clocked.sv`) and 0.3 V differential held at the
-input. ready_light powers up in light-load and changes to fast at 78 us; ready_fast powers up with
-fast asked for (so `range` moves to fast at reset's release) and changes to light-load at 78 us.
+ramp of both supplies, reset released at 21 us, with `range` moved where avelo_ctrl at a 20 MHz
+clk moves it (the replay below) and 0.3 V differential held at the input. ready_light powers up
+in light-load and changes to fast at 78 us; ready_fast powers up with fast asked for (so `range` moves to fast at reset's release) and changes to light-load at 78 us.
 `avelo.post ready` reads the differential output at each of ready's rises against the settled
 output of that segment (its last 1 us, once its last 5 us move less than 0.6 mV), and the time
 the output takes to come within 6 mV of it for good, from the range pin's move or from bias_ok's
